@@ -1,0 +1,147 @@
+"""Transient figure tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+FC = 868e6
+STEP = 2e-12
+
+
+def record(columns, cycles=20):
+    """Uniform time grid over whole cycles and a dict of column arrays from callables of time."""
+    time = np.arange(0, cycles / FC + STEP / 2, STEP)
+    data = {"time": time}
+    for name, value in columns.items():
+        data[name] = value(time) + 0 * time
+    return data
+
+
+def write_table(path, data, names):
+    columns = []
+    for name in names:
+        columns += [data["time"], data[name]]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+def switched_record(amplitude=1.0, early_amplitude=None, vpa=1.3, ipa=0.1, idrv=0.02, ibias=60e-6):
+    early = amplitude if early_amplitude is None else early_amplitude
+    middle = 10 / FC
+
+    def rfout(t):
+        envelope = np.where(t < middle, early, amplitude)
+        return envelope * np.sin(2 * math.pi * FC * t + 0.3)
+
+    return record({
+        "fc": lambda t: FC,
+        "rfout": rfout,
+        "vpa_v": lambda t: vpa,
+        "vpa_i": lambda t: -ipa * (1 + 0.5 * np.sin(2 * math.pi * FC * t)),
+        "vdrv_v": lambda t: 1.8,
+        "vdrv_i": lambda t: -idrv,
+        "vbias_v": lambda t: 1.8,
+        "vbias_i": lambda t: -ibias,
+    })
+
+
+def test_sine_power_into_load():
+    figures = measure.switched_figures(switched_record(amplitude=2.0), FC, 50, 0)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(2.0**2 / 100 / 1e-3), abs=0.01)
+
+
+def test_harmonic_is_not_counted():
+    data = switched_record(amplitude=1.0)
+    data["rfout"] = data["rfout"] + 0.5 * np.sin(3 * 2 * math.pi * FC * data["time"])
+    figures = measure.switched_figures(data, FC, 50, 0)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_efficiency_pae_and_rails():
+    figures = measure.switched_figures(switched_record(amplitude=1.0, vpa=1.3, ipa=0.1), FC, 50, 0)
+    pout = 1.0 / 100
+    assert figures["eff_pct"] == pytest.approx(100 * pout / 0.13, rel=1e-3)
+    total = 0.13 + 1.8 * 0.02 + 1.8 * 60e-6
+    assert figures["pdc_mw"] == pytest.approx(1e3 * total, rel=1e-3)
+    assert figures["pae_pct"] == pytest.approx(100 * (pout - 1e-3) / total, rel=1e-3)
+    assert figures["ibias_ua"] == pytest.approx(60, rel=1e-3)
+
+
+def test_settling_error_in_both_orders():
+    rising = measure.switched_figures(switched_record(amplitude=1.0, early_amplitude=0.9), FC, 50, 0)
+    falling = measure.switched_figures(switched_record(amplitude=0.9, early_amplitude=1.0), FC, 50, 0)
+    expected = 20 * math.log10(1.0 / 0.9)
+    assert rising["pss_error_db"] == pytest.approx(expected, abs=0.01)
+    assert falling["pss_error_db"] == pytest.approx(expected, abs=0.01)
+    settled = measure.switched_figures(switched_record(), FC, 50, 0)
+    assert settled["pss_error_db"] < 1e-3
+
+
+def test_swapped_supply_sign_fails():
+    data = switched_record()
+    data["vpa_i"] = -data["vpa_i"]
+    with pytest.raises(measure.MeasureError):
+        measure.switched_figures(data, FC, 50, 0)
+
+
+def test_idle_currents():
+    data = switched_record(ipa=0.02, idrv=0.005, ibias=50e-6)
+    figures = measure.idle_figures(data, data["time"][0], data["time"][-1])
+    assert figures["idle_vpa_ma"] == pytest.approx(20, rel=1e-2)
+    assert figures["idle_vdrv_ma"] == pytest.approx(5, rel=1e-3)
+    assert figures["idle_vbias_ma"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_linear_gain():
+    available_dbm = -20
+    amplitude = 0.1
+    data = record({"fc": lambda t: FC, "rfout": lambda t: amplitude * np.cos(2 * math.pi * FC * t)})
+    figures = measure.linear_figures(data, FC, 50, available_dbm)
+    expected = 10 * math.log10(amplitude**2 / 100 / 1e-3) - available_dbm
+    assert figures["gain_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_window_outside_record_fails():
+    data = switched_record()
+    with pytest.raises(measure.MeasureError):
+        measure.switched_figures(data, FC / 2, 50, 0)
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    data = switched_record(amplitude=2.0)
+    write_table(tmp_path / "sw_steady.txt", data, measure.SWITCHED_COLUMNS)
+    write_table(tmp_path / "sw_idle.txt", data, measure.SWITCHED_COLUMNS)
+    assert measure.main(["sw", "--folder", str(tmp_path), "--available-dbm", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pout_dbm"]) == pytest.approx(16.02, abs=0.01)
+    assert set(printed) >= {"eff_pct", "pae_pct", "pdc_mw", "ibias_ua", "pss_error_db", "idle_vpa_ma"}
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["sw", "--folder", str(tmp_path), "--available-dbm", "0"]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    data = switched_record()
+    write_table(tmp_path / "sw_idle.txt", data, measure.SWITCHED_COLUMNS)
+    (tmp_path / "sw_steady.txt").write_text("time rfout\n1 2 3\nnot a number\n")
+    assert measure.main(["sw", "--folder", str(tmp_path), "--available-dbm", "0"]) == 1
+
+
+def test_short_column_count_fails(tmp_path):
+    data = switched_record()
+    write_table(tmp_path / "sw_idle.txt", data, measure.SWITCHED_COLUMNS)
+    write_table(tmp_path / "sw_steady.txt", data, measure.SWITCHED_COLUMNS[:-1])
+    assert measure.main(["sw", "--folder", str(tmp_path), "--available-dbm", "0"]) == 1
+
+
+def test_time_running_backwards_fails(tmp_path):
+    data = switched_record()
+    data["time"] = data["time"][::-1].copy()
+    write_table(tmp_path / "lin_steady.txt", data, ["fc", "rfout"])
+    assert measure.main(["lin", "--folder", str(tmp_path), "--available-dbm", "-20"]) == 1
