@@ -30,13 +30,13 @@ rload rfout 0 50
 .control
 set num_threads=1
 option method=gear maxord=2 reltol=1e-3
-tran 2p 500n
+tran 5p 500n
 
 * write the last twenty cycles on a uniform grid
 linearize v(rfout)
 set uniform = $curplot
 let last = length(time) - 1
-let first = last - floor(20 / (const.fc * 2e-12)) - 2
+let first = last - floor(20 / (const.fc * 5e-12)) - 2
 let cut_time = time[$&first,$&last]
 let cut_rfout = rfout[$&first,$&last]
 setplot new

@@ -39,10 +39,10 @@ set num_threads=1
 option method=gear maxord=2 reltol=1e-3
 
 * find the gate high level: mean gate voltage while DRV is high, last ten cycles
-tran 2p 400n 0
+tran 5p 400n 0
 linearize v(xpa.drv) v(xpa.xswitch.gate)
 let last = length(time) - 1
-let first = last - floor(10 / (870e6 * 2e-12))
+let first = last - floor(10 / (870e6 * 5e-12))
 let drv_window = v(xpa.drv)[$&first,$&last]
 let gate_window = v(xpa.xswitch.gate)[$&first,$&last]
 let drv_high = drv_window gt (vecmax(drv_window) + vecmin(drv_window)) / 2

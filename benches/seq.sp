@@ -46,13 +46,28 @@ rload rfout 0 50
 .control
 set num_threads=1
 option method=gear maxord=2 reltol=1e-3
-tran 2p 2700n
+tran 5p 2700n
 
 * peaks over the whole run
 let vds_peak_v = vecmax(v(drain))
 let vgd_peak_v = vecmax(v(drain) - v(xpa.xswitch.gate))
 print vds_peak_v
 print vgd_peak_v
+
+* locate the peak by segment of the sequence
+meas tran peak_start_v max v(drain) from=0 to=290n
+meas tran peak_mode_v max v(drain) from=290n to=540n
+meas tran peak_rampdown_v max v(drain) from=540n to=790n
+meas tran peak_restart_v max v(drain) from=790n to=990n
+meas tran peak_en_v max v(drain) from=990n to=1290n
+meas tran peak_stop0_v max v(drain) from=1290n to=1470n
+meas tran peak_stop1_v max v(drain) from=1470n to=1640n
+meas tran peak_stop2_v max v(drain) from=1640n to=1810n
+meas tran peak_stop3_v max v(drain) from=1810n to=1980n
+meas tran peak_stop4_v max v(drain) from=1980n to=2150n
+meas tran peak_stop5_v max v(drain) from=2150n to=2320n
+meas tran peak_stop6_v max v(drain) from=2320n to=2490n
+meas tran peak_stop7_v max v(drain) from=2490n to=2700n
 .endc
 
 .end

@@ -30,7 +30,7 @@ rload rfout 0 50
 .control
 set num_threads=1
 option method=gear maxord=2 reltol=1e-3
-tran 2p 1200n
+tran 5p 1200n
 
 * drain peak over the whole run
 let vds_peak_v = vecmax(v(drain))
@@ -41,8 +41,8 @@ linearize v(rfout) v(vpa_src) v(vdrv_src) v(vbias_src) vvpa#branch vvdrv#branch 
 set uniform = $curplot
 
 * write the idle stretch before the RF, 10 to 45 ns
-let first = floor(10e-9 / 2e-12)
-let last = floor(45e-9 / 2e-12)
+let first = floor(10e-9 / 5e-12)
+let last = floor(45e-9 / 5e-12)
 let cut_time = time[$&first,$&last]
 let cut_rfout = rfout[$&first,$&last]
 let cut_vpa_v = vpa_src[$&first,$&last]
@@ -67,7 +67,7 @@ wrdata sw_idle.txt fcol rfout vpa_v vpa_i vdrv_v vdrv_i vbias_v vbias_i
 * write the last twenty cycles
 setplot $uniform
 let last = length(time) - 1
-let first = last - floor(20 / (const.fc * 2e-12)) - 2
+let first = last - floor(20 / (const.fc * 5e-12)) - 2
 let cut_time = time[$&first,$&last]
 let cut_rfout = rfout[$&first,$&last]
 let cut_vpa_v = vpa_src[$&first,$&last]
