@@ -71,7 +71,8 @@ that covers it. No limit was eased for any of them.
      - high
      - ``seq`` stops eight bursts abruptly at eight evenly spaced RF phases at 868 MHz and
        reports the highest peak over the whole run.
-     - ``seq_vds_peak``.
+     - ``seq_vds_peak``. The case holds: the first run gave 5.75 to 8.67 V over the corners,
+       from the phase-stepped stops (design notes).
    * - C2
      - Selecting linear mode with EN high and no RF lifts DRV to mid-rail, couples about
        0.8 V onto the gate and lets the DC-feed current grow; an early EN or MODE fall then
@@ -80,7 +81,9 @@ that covers it. No limit was eased for any of them.
      - MODE may change only while EN is low (pin table). ``seq`` adds a MODE change under
        EN low, an EN rise in linear mode with no RF and an EN fall 40 ns later, and keeps
        the MODE change with RF present.
-     - ``seq_vds_peak``.
+     - ``seq_vds_peak``. A probe of the case itself (fast_cold, VPA 1.4 V, EN or MODE falling
+       5 or 40 ns after the MODE rise) peaked at 3.22 V, with 0.74 A drawn from VPA just after
+       the MODE rise, so the drain limit is not reached in this design but the rule stays.
    * - C3
      - Extraction of capacitance alone misses the drain and source strap, via and bus
        resistance, which is comparable to the margin on the 0.93 ohm switch.

@@ -131,10 +131,11 @@ xswp PDRAIN SW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 pd=4.58 as=0.58 ps=4.58
 
 * replica gate to VG in linear mode
-xselvn VG LIN VREP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2
-+ ad=0.58 pd=4.58 as=1.16 ps=9.16
-xselvp VG LIN_B VREP VBIAS sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 pd=8.58 as=2.32 ps=17.16
+* About 230 ohm, so that the gate settles in linear mode within 200 ns as it does in switched mode.
+xselvn VG LIN VREP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
++ ad=5.8 pd=42.32 as=7.25 ps=52.9
+xselvp VG LIN_B VREP VBIAS sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16
++ ad=11.6 pd=84.64 as=13.05 ps=95.22
 
 * VG to VSS when disabled
 xvgoff VG EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1

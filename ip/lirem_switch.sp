@@ -16,8 +16,8 @@ xdummy VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1
 * 50 um x 0.5 um gives 25 um2 of gate for the 3% replica-to-switch budget
 xreplica IREP VREP_INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=1
 + ad=30 pd=101.2 as=30 ps=101.2
-xrgrep IREP VREP_INT VSS sky130_fd_pr__res_high_po w=0.69 l=5
-xrsense VREP_INT VREP VSS sky130_fd_pr__res_high_po w=0.69 l=20
+xrgrep IREP VREP_INT VSS sky130_fd_pr__res_high_po w=5.73 l=2
+xrsense VREP_INT VREP VSS sky130_fd_pr__res_high_po w=5.73 l=2
 
 * coupling capacitor Cc, 33 units of 30 x 30 um: 60 pF, five times the gate capacitance
 xcc1 DRV GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33

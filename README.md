@@ -63,13 +63,18 @@ Both commands set up a Python environment in `.venv` from `requirements.txt` fir
 
 ## CPU time
 
-| Bench | Runs in `signoff run` | CPU of one run on this machine |
-|---|---|---|
-| sw | 16 | to be measured |
-| seq | 4 | to be measured |
-| lin | 4 | to be measured |
-| ron, ref, stab | 4 each | to be measured |
-| iq | 400 | to be measured |
+One ngspice run of each bench on this machine, single-threaded, from `signoff sim
+signoff/lirem.toml BENCH --corner tt -j 1`. These are benchmarks, not timed tests.
+
+| Bench | Runs in `signoff run` | Simulated time | CPU of one run |
+|---|---|---|---|
+| sw | 16 | 1.2 us | 2 min 53 s |
+| seq | 4 | 2.7 us | 5 min 35 s |
+| lin | 4 | 0.5 us | 1 min 8 s |
+| ron | 4 | 0.4 us and an AC point | 59 s |
+| ref | 4, and 4 more under the planted fault | 75 us | 2 s |
+| stab | 4 | two AC sweeps | 1 s |
+| iq | 400 (200 mismatch samples at two corners) | 0.3 us | 1.1 s |
 
 ## Layout of the repository
 
