@@ -34,6 +34,34 @@ Drain overstress after an abrupt RF stop
    The 24 to 49 mV designed offset in the first driver stage makes DRV rest low in steady state
    but is far too small to end the pulse promptly.
 
+   A probe deck (170 ns, 868 MHz, VPA 1.4 V, RF stopped abruptly after 104 + k/8 cycles, k = 0
+   to 7) gave 3.9 to 6.8 V at tt and 7.1 to 8.5 V at fast_cold with the present blocks. It shows
+   two causes. At tt the chain lingers: the RF stops at the first predriver stage's trip point,
+   so every stage slews toward mid-rail on its quiescent current, and PRE takes about 0.4 ns
+   instead of 0.1 ns to fall. At fast_cold the first predriver stage trips at 0.77 V, 0.22 V
+   under mid-rail; under RF its AC-coupled gate sits at the output's mean, so when the RF stops
+   the gate is on the "PRE high" side and PRE rises to 1.6 V and decays over about 3 ns, keeping
+   DRV high for a nanosecond. Three attempts, none kept:
+
+   1. A skew leg three times larger in the first driver stage moved its trip point by only
+      50 mV (the regular NMOS sets it) and loaded PRE: 6.8 V at tt.
+   2. A first predriver stage with its trip point above mid-rail (PMOS 200 or 400 um) and, in
+      switched mode, a 16 pF coupling with a 0.6 divider in front of the first driver stage, so
+      that PRE at rest sits 0.35 V under its trip point: 4.6 V at tt, 4.7 V at fast_cold and
+      5.2 V at slow_cold with the 400 um stage. The offset narrows every DRV pulse, and the DRV
+      duty cycle fell from 48% to 40% at tt (35% at slow_cold).
+      ``signoff sim signoff/lirem.toml sw --corner tt`` then gave 16.66 to 16.76 dBm and a PAE
+      of 27.1 to 27.7%, below the 28% row at typical. Widening the pulses again by a later turn-off
+      widens the last pulse by as much, and the drain peak rose with the duty cycle in every
+      variant (5.1 V at tt for 42%).
+   3. The same predriver with a 0.15 to 0.25 V shift kept 41 to 42% duty, but DRV turned on
+      again as PRE came back to rest after the stop: 5.5 to 6.0 V.
+
+   The blocks stay as they were and ``seq_vds_peak`` stays pending. A fix needs the chain to
+   decide within about 0.1 ns after the input stops without narrowing the pulse, for instance a
+   duty-cycle servo after a stage with a large offset, and the drive power it costs must come
+   out of the PAE margin at typical, which is 0.7 points.
+
 Bias blocks
 -----------
 

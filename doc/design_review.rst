@@ -72,7 +72,9 @@ that covers it. No limit was eased for any of them.
      - ``seq`` stops eight bursts abruptly at eight evenly spaced RF phases at 868 MHz and
        reports the highest peak over the whole run.
      - ``seq_vds_peak``. The case holds: the first run gave 5.75 to 8.67 V over the corners,
-       from the phase-stepped stops (design notes).
+       from the phase-stepped stops. Still open: three driver changes were tried and none
+       kept, because each one that lowered the peak narrowed the switch pulse and cost the
+       typical PAE row (design notes); the row stands in ``signoff/pending``.
    * - C2
      - Selecting linear mode with EN high and no RF lifts DRV to mid-rail, couples about
        0.8 V onto the gate and lets the DC-feed current grow; an early EN or MODE fall then
