@@ -19,7 +19,7 @@ xprefeedback2_pre1 pre_pre1 gate2_pre1 0 lirem_predrv_feedback2
 xdecode_pre1 vdrv_pre1 0 mode_pre1 lin_pre1 sw_pre1 lirem_drv_decode
 xdrv1_pre1 vdrv_pre1 0 lin_pre1 sw_pre1 pre_pre1 gate3_pre1 middle_pre1 lirem_drv_stage1
 xdrvfeedback1_pre1 vdrv_pre1 0 lin_pre1 sw_pre1 middle_pre1 gate3_pre1 lirem_drv_feedback1
-xdrv2_pre1 vdrv_pre1 0 lin_pre1 sw_pre1 middle_pre1 gate4_pre1 drv_pre1 lirem_drv_stage2
+xdrv2_pre1 vdrv_pre1 0 lin_pre1 sw_pre1 middle_pre1 gate4_pre1 drv_pre1 gate3_pre1 lirem_drv_stage2
 xdrvfeedback2_pre1 vdrv_pre1 0 lin_pre1 sw_pre1 drv_pre1 gate4_pre1 lirem_drv_feedback2
 xswitch_pre1 0 drv_pre1 vg_pre1 0 0 drain_pre1 lirem_switch
 vbias_pre1 bias_pre1 0 0.85
@@ -44,7 +44,7 @@ xprefeedback2_pre2 pre_pre2 gate2_pre2 0 lirem_predrv_feedback2
 xdecode_pre2 vdrv_pre2 0 mode_pre2 lin_pre2 sw_pre2 lirem_drv_decode
 xdrv1_pre2 vdrv_pre2 0 lin_pre2 sw_pre2 pre_pre2 gate3_pre2 middle_pre2 lirem_drv_stage1
 xdrvfeedback1_pre2 vdrv_pre2 0 lin_pre2 sw_pre2 middle_pre2 gate3_pre2 lirem_drv_feedback1
-xdrv2_pre2 vdrv_pre2 0 lin_pre2 sw_pre2 middle_pre2 gate4_pre2 drv_pre2 lirem_drv_stage2
+xdrv2_pre2 vdrv_pre2 0 lin_pre2 sw_pre2 middle_pre2 gate4_pre2 drv_pre2 gate3_pre2 lirem_drv_stage2
 xdrvfeedback2_pre2 vdrv_pre2 0 lin_pre2 sw_pre2 drv_pre2 gate4_pre2 lirem_drv_feedback2
 xswitch_pre2 0 drv_pre2 vg_pre2 0 0 drain_pre2 lirem_switch
 vbias_pre2 bias_pre2 0 0.85
@@ -69,7 +69,7 @@ xprefeedback2_drv1 pre_drv1 gate2_drv1 0 lirem_predrv_feedback2
 xdecode_drv1 vdrv_drv1 0 mode_drv1 lin_drv1 sw_drv1 lirem_drv_decode
 xdrv1_drv1 vdrv_drv1 0 lin_drv1 sw_drv1 pre_drv1 gate3_drv1 middle_drive_drv1 lirem_drv_stage1
 xdrvfeedback1_drv1 vdrv_drv1 0 lin_drv1 sw_drv1 middle_drv1 gate3_drv1 lirem_drv_feedback1
-xdrv2_drv1 vdrv_drv1 0 lin_drv1 sw_drv1 middle_drv1 gate4_drv1 drv_drv1 lirem_drv_stage2
+xdrv2_drv1 vdrv_drv1 0 lin_drv1 sw_drv1 middle_drv1 gate4_drv1 drv_drv1 gate3_drv1 lirem_drv_stage2
 xdrvfeedback2_drv1 vdrv_drv1 0 lin_drv1 sw_drv1 drv_drv1 gate4_drv1 lirem_drv_feedback2
 xswitch_drv1 0 drv_drv1 vg_drv1 0 0 drain_drv1 lirem_switch
 vbias_drv1 bias_drv1 0 0.85
@@ -94,7 +94,7 @@ xprefeedback2_drv2 pre_drv2 gate2_drv2 0 lirem_predrv_feedback2
 xdecode_drv2 vdrv_drv2 0 mode_drv2 lin_drv2 sw_drv2 lirem_drv_decode
 xdrv1_drv2 vdrv_drv2 0 lin_drv2 sw_drv2 pre_drv2 gate3_drv2 middle_drv2 lirem_drv_stage1
 xdrvfeedback1_drv2 vdrv_drv2 0 lin_drv2 sw_drv2 middle_drv2 gate3_drv2 lirem_drv_feedback1
-xdrv2_drv2 vdrv_drv2 0 lin_drv2 sw_drv2 middle_drv2 gate4_drv2 drv_drive_drv2 lirem_drv_stage2
+xdrv2_drv2 vdrv_drv2 0 lin_drv2 sw_drv2 middle_drv2 gate4_drv2 drv_drive_drv2 gate3_drv2 lirem_drv_stage2
 xdrvfeedback2_drv2 vdrv_drv2 0 lin_drv2 sw_drv2 drv_drv2 gate4_drv2 lirem_drv_feedback2
 xswitch_drv2 0 drv_drv2 vg_drv2 0 0 drain_drv2 lirem_switch
 vbias_drv2 bias_drv2 0 0.85

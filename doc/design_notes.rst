@@ -35,32 +35,67 @@ Drain overstress after an abrupt RF stop
    but is far too small to end the pulse promptly.
 
    A probe deck (170 ns, 868 MHz, VPA 1.4 V, RF stopped abruptly after 104 + k/8 cycles, k = 0
-   to 7) gave 3.9 to 6.8 V at tt and 7.1 to 8.5 V at fast_cold with the present blocks. It shows
-   two causes. At tt the chain lingers: the RF stops at the first predriver stage's trip point,
-   so every stage slews toward mid-rail on its quiescent current, and PRE takes about 0.4 ns
-   instead of 0.1 ns to fall. At fast_cold the first predriver stage trips at 0.77 V, 0.22 V
-   under mid-rail; under RF its AC-coupled gate sits at the output's mean, so when the RF stops
-   the gate is on the "PRE high" side and PRE rises to 1.6 V and decays over about 3 ns, keeping
-   DRV high for a nanosecond. Three attempts, none kept:
+   to 7) gave 3.9 to 6.8 V at tt and 7.1 to 8.5 V at fast_cold with the first-cut blocks. It
+   shows two causes. At tt the chain lingers: the RF stops at the first predriver stage's trip
+   point, so every stage slews toward mid-rail on its quiescent current, and PRE takes about
+   0.4 ns instead of 0.1 ns to fall. At fast_cold the first predriver stage tripped at 0.77 V,
+   0.22 V under mid-rail; under RF its AC-coupled gate sits at the output's mean, so when the RF
+   stops the gate is on the "PRE high" side and PRE rose to 1.6 V and decayed over about 3 ns,
+   keeping DRV high for a nanosecond. The probe also showed DRV turning on again for 4 to 12 ns
+   some nanoseconds after a stop, as PRE came back to rest within 24 to 49 mV of the trip point.
+   The attempts, in order:
 
    1. A skew leg three times larger in the first driver stage moved its trip point by only
-      50 mV (the regular NMOS sets it) and loaded PRE: 6.8 V at tt.
+      50 mV (the regular NMOS sets it) and loaded PRE: 6.8 V at tt. Not kept.
    2. A first predriver stage with its trip point above mid-rail (PMOS 200 or 400 um) and, in
       switched mode, a 16 pF coupling with a 0.6 divider in front of the first driver stage, so
       that PRE at rest sits 0.35 V under its trip point: 4.6 V at tt, 4.7 V at fast_cold and
       5.2 V at slow_cold with the 400 um stage. The offset narrows every DRV pulse, and the DRV
       duty cycle fell from 48% to 40% at tt (35% at slow_cold).
       ``signoff sim signoff/lirem.toml sw --corner tt`` then gave 16.66 to 16.76 dBm and a PAE
-      of 27.1 to 27.7%, below the 28% row at typical. Widening the pulses again by a later turn-off
-      widens the last pulse by as much, and the drain peak rose with the duty cycle in every
-      variant (5.1 V at tt for 42%).
+      of 27.1 to 27.7%, below the 28% row. Widening the pulses again by a weaker first-stage
+      pull-up or an RC delay on the pull-down gate of the last stage slowed the DRV fall from
+      84 to 120 to 130 ps, and the PAE stayed at 27.2% at 915 MHz. Not kept.
    3. The same predriver with a 0.15 to 0.25 V shift kept 41 to 42% duty, but DRV turned on
-      again as PRE came back to rest after the stop: 5.5 to 6.0 V.
+      again as PRE came back to rest after the stop: 5.5 to 6.0 V. Not kept.
+   4. Kept. Attempt 2's predriver and shift (divider 0.5), with three more changes. The last
+      stage's pull-down is now driven by a NOR that turns it off at once when PRE rises and on
+      about 0.2 ns after the first stage's output rises, with a 75 ps edge; this gives the pulse
+      width back without slowing the turn-off. The second predriver stage is NMOS-heavier (trip
+      point at 0.41 to 0.46 of the rail), because with PRE's duty cycle at 45% its input under RF
+      sat below its own trip point, which turned DRV on again 5 ns after a stop at slow_hot. The
+      first stage's feedback resistor is 2.9 instead of 5.2 kohm, so its input relaxes sooner.
+      The probe then gives 4.6 V at tt, 4.6 V at fast_cold, 5.3 V at slow_cold and 4.8 V at
+      slow_hot, and ``signoff sim signoff/lirem.toml sw --corner tt`` gives 17.14 to 17.28 dBm,
+      47.7 to 49.5% and a PAE of 28.06 to 29.48%. The cost is at slow_cold, where PRE's edges are
+      slow and the shift narrows the pulse most (43% against 48% at tt in the probe): ``sw`` there
+      gives 14.77 to 14.89 dBm against 15.67 to 15.77 dBm before; slow_hot is unchanged at 15.11
+      to 15.27 dBm.
 
-   The blocks stay as they were and ``seq_vds_peak`` stays pending. A fix needs the chain to
-   decide within about 0.1 ns after the input stops without narrowing the pulse, for instance a
-   duty-cycle servo after a stage with a large offset, and the drive power it costs must come
-   out of the PAE margin at typical, which is 0.7 points.
+   The ``seq`` runs of attempt 4 (``signoff sim signoff/lirem.toml seq --corner C`` at each
+   corner) still give 5.22 to 5.95 V, now from the first burst, which starts 50 ns after EN
+   rises: with EN high long before, abrupt starts at eight RF phases give 3.9 to 4.2 V (probe,
+   tt), and with EN 50 ns before, 4.8 to 5.7 V. Neither VG (0.6 of its final 0.9 V) nor the
+   driver's shifted gate (0.2 V above its rest level) has settled by then. Halving the divider's
+   time constant lowered these starts by 0.25 V at the cost of 0.3 mA and was not kept. The row
+   stays pending.
+
+Restart kick after EN
+   With attempt 4 in place, ``seq`` at fast_cold gave 8.39 V on the EN edges. While EN was low the
+   first predriver stage rested with its input and output high; when EN rose its output fell
+   hard, pulled the second stage's input 1.6 V down through the 6.25 pF coupling and held PRE
+   high for 4 ns, and the switch, with VG rising, then dumped the DC-feed current. A hold on the
+   second stage's input could not absorb that kick. The first stage now rests with its input
+   and output low (a header PMOS and a small pull-down, both off with EN), so it restarts with a
+   rising output, and the second stage is held off 16 to 33 ns longer, until the first stage has
+   settled. The EN edges of ``seq`` now stay at 1.42 to 1.49 V, the supply level.
+
+Linear-mode drift from the input gate
+   The first linear-mode input path of attempt 4 was a 103 ohm resistor and a regular
+   transmission gate in series. At slow_cold the gate cut off at the top of PRE's swing, the first
+   driver stage's mean output rose by 0.1 V under RF, the switch gate stepped down through Cc,
+   and ``lin_pss`` rose to 0.078 dB. With LVT devices in the gate, ``signoff sim
+   signoff/lirem.toml lin --corner slow_cold`` gives 0.048 dB.
 
 Bias blocks
 -----------
@@ -134,7 +169,8 @@ First driver loop without a unity-gain crossing
 DRV resting high
    Regular NMOS devices in the first driver stage still conduct at mid-rail, while at -40 C the
    regular PMOS does not, so DRV rested high at every corner. A larger LVT skew leg and an
-   NMOS-heavy second predriver stage give 24 to 49 mV of offset, and DRV now rests low.
+   NMOS-heavy second predriver stage gave 24 to 49 mV of offset, and DRV then rested low. The
+   abrupt-stop work above replaced the skew leg by the switched-mode shift, about 0.5 V at PRE.
 
 Duty cycle
    The duty cycle fell to about 44% because PRE rose slowly and a transmission-gate lag was

@@ -72,9 +72,12 @@ that covers it. No limit was eased for any of them.
      - ``seq`` stops eight bursts abruptly at eight evenly spaced RF phases at 868 MHz and
        reports the highest peak over the whole run.
      - ``seq_vds_peak``. The case holds: the first run gave 5.75 to 8.67 V over the corners,
-       from the phase-stepped stops. Still open: three driver changes were tried and none
-       kept, because each one that lowered the peak narrowed the switch pulse and cost the
-       typical PAE row (design notes); the row stands in ``signoff/pending``.
+       from the phase-stepped stops and, at fast_cold, from the EN edges. The predriver's trip
+       points now leave PRE low after a stop, the first driver stage's gate is shifted down in
+       switched mode, the last stage turns off late with a sharp edge to keep the pulse width,
+       and the predriver restarts without a kick after EN (design notes). The stops and EN edges
+       now stay under 5.5 V; the first burst 50 ns after EN rises still exceeds it, so the row
+       stands in ``signoff/pending``.
    * - C2
      - Selecting linear mode with EN high and no RF lifts DRV to mid-rail, couples about
        0.8 V onto the gate and lets the DC-feed current grow; an early EN or MODE fall then

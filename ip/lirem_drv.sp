@@ -23,14 +23,30 @@ xholdsw SW VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .subckt lirem_drv_stage1 VDRV VSS LIN SW DRIVE GATE OUT
 
-* feed the gate
-* In linear mode the gate is fed through about 129 ohm, so that the stage has loop gain although
-* PRE is a low-impedance node. The transmission gate shorts the resistor in switched mode.
-xrs DRIVE GATE VSS sky130_fd_pr__res_high_po w=5.73 l=1
-xbyn DRIVE SW GATE VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
+* feed the gate, linear mode
+* About 100 ohm and the transmission gate, so that the stage has loop gain although PRE is a
+* low-impedance node. The gate is LVT so that it conducts over the whole PRE swing at -40 C; a
+* regular one cut off at the top of the swing and moved the stage's mean output under RF.
+xrs DRIVE RSER VSS sky130_fd_pr__res_high_po w=5.73 l=0.8
+xlinn RSER LIN GATE VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12
 + ad=8.7 pd=63.48 as=10.15 ps=74.06
-xbyp DRIVE LIN GATE VDRV sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24
+xlinp RSER SW GATE VDRV sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24
 + ad=17.4 pd=127 as=18.85 ps=137.5
+
+* feed the gate, switched mode, shifted down
+* The edges pass through the 16 pF, which is large against the 2 pF gate. The 2.6 kohm divider
+* sets the gate at half of PRE below about 10 MHz, so that PRE must rise about 0.5 V above its
+* rest level to turn DRV on. DRV then rests low without RF, falls soon after an abrupt RF stop
+* leaves PRE drifting, and stays low while PRE comes back to rest.
+xcb DRIVE CBOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
+xbyn CBOT SW GATE VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
++ ad=8.7 pd=63.48 as=10.15 ps=74.06
+xbyp CBOT LIN GATE VDRV sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24
++ ad=17.4 pd=127 as=18.85 ps=137.5
+xra DRIVE GATE VSS sky130_fd_pr__res_high_po w=0.69 l=4.5
+xrd GATE RDN VSS sky130_fd_pr__res_high_po w=0.69 l=4.5
+xrdsw RDN SW VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 pd=8.58 as=1.16 ps=8.58
 
 * amplify, LVT core
 * The core keeps the stage biased in linear mode at 1.62 V and -40 C.
@@ -41,30 +57,23 @@ xn OUT GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 
 * drive the second stage
 * Sized for about 125 ps edges at its gates. These regular devices also conduct in linear mode,
-* except at the slow and cold corner.
+* except at the slow and cold corner. The pfet is half the first cut's: the shifted gate swings
+* below VSS and drives it hard, and the smaller gate loads PRE less.
 xbn OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44
 + ad=31.9 pd=232.8 as=33.35 ps=243.3
-xbp OUT GATE VDRV VDRV sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120
-+ ad=87 pd=634.8 as=88.45 ps=645.4
-
-* skew up in switched mode
-* The leg raises the trip point 24 to 49 mV above PRE at rest over the corners, against a mismatch
-* sigma near 1.4 mV, so that DRV rests low without RF. It is LVT because a regular pfet is off at
-* mid-rail at -40 C, where the regular nfet still conducts.
-xskew OUT GATE SKEW VDRV sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60
+xbp OUT GATE VDRV VDRV sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 pd=317.4 as=44.95 ps=328
-xskewen SKEW LIN VDRV VDRV sky130_fd_pr__pfet_01v8 w=450 l=0.15 nf=90
-+ ad=65.25 pd=476.1 as=66.7 ps=486.7
 
 * wire load across the second stage, an estimate
 cwire OUT VSS 50f
 
 .ends lirem_drv_stage1
 
-.subckt lirem_drv_stage2 VDRV VSS LIN SW DRIVE GATE OUT
+.subckt lirem_drv_stage2 VDRV VSS LIN SW DRIVE GATE OUT FAST
 
 * feed the core
-* The 214 ohm keeps this stage's feedback from shorting the output of the first stage.
+* The 214 ohm keeps this stage's feedback from shorting the output of the first stage. FAST is the
+* first stage's input, which the switched-mode pull-down below uses.
 xrs DRIVE GATE VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
 
 * amplify, LVT core, linear mode only
@@ -78,15 +87,34 @@ xn OUT GATE COREN VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16
 xnen COREN LIN VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
 + ad=23.2 pd=169.3 as=24.65 ps=179.9
 
-* pull DRV down, switched mode only
-* Sized for about 115 ps edges on the coupled switch gate. Its gate is reached through a
-* transmission gate and clamped off in linear mode, so that it adds no gain or current there.
+* pull DRV down, switched mode only, turning on late
+* Sized for about 115 ps edges on the coupled switch gate. Its gate is the NOR of FAST, the first
+* stage's input, and DLYB, MID inverted and slowed. When PRE rises, FAST turns the pull-down off at
+* once. When MID rises, DLYB falls through the weak NAND nfets and the 0.3 pF, so the pull-down
+* turns on about 0.2 ns later (tt) with a sharp edge, while DRV holds high on its own capacitance. This
+* fixed delay gives back the pulse width that the shifted first-stage gate takes. In linear mode
+* SW is low, DLYB stays high and the pull-down stays off, adding no gain or current.
 xbn OUT GATEN VSS VSS sky130_fd_pr__nfet_01v8 w=540 l=0.15 nf=77
-+ ad=79.32 pd=569.6 as=79.32 ps=569.6
-xtnn DRIVE SW GATEN VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30
-+ ad=21.75 pd=158.7 as=23.2 ps=169.3
-xtnp DRIVE LIN GATEN VDRV sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36
-+ ad=26.1 pd=190.4 as=27.55 ps=201
++ ad=77.28 pd=555 as=79.32 ps=569.6
+* NAND of MID and SW: strong pull-up to reset DLYB within each cycle, weak pull-down for the delay
+xndp1 DLYB DRIVE VDRV VDRV sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12
++ ad=8.7 pd=63.48 as=10.15 ps=74.06
+xndp2 DLYB SW VDRV VDRV sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12
++ ad=8.7 pd=63.48 as=10.15 ps=74.06
+xndn1 DLYB DRIVE NDS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=5
++ ad=2.784 pd=20.36 as=4.176 ps=30.54
+xndn2 NDS SW VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=5
++ ad=2.784 pd=20.36 as=4.176 ps=30.54
+xcdly DLYB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* NOR, its series pfets four times the nfets' width for a 75 ps rise (20 to 80%, tt) on the 540 um gate
+xnorp1 NRS DLYB VDRV VDRV sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48
++ ad=34.8 pd=253.9 as=36.25 ps=264.5
+xnorp2 GATEN FAST NRS VDRV sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48
++ ad=34.8 pd=253.9 as=36.25 ps=264.5
+xnorn1 GATEN DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
++ ad=8.7 pd=63.48 as=10.15 ps=74.06
+xnorn2 GATEN FAST VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
++ ad=8.7 pd=63.48 as=10.15 ps=74.06
 xclampn GATEN LIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 pd=4.58 as=0.58 ps=4.58
 
@@ -136,7 +164,7 @@ xstage1 VDRV VSS LIN SW PRE GATE1 MID lirem_drv_stage1
 xfeedback1 VDRV VSS LIN SW MID GATE1 lirem_drv_feedback1
 
 * second stage
-xstage2 VDRV VSS LIN SW MID GATE2 DRV lirem_drv_stage2
+xstage2 VDRV VSS LIN SW MID GATE2 DRV GATE1 lirem_drv_stage2
 xfeedback2 VDRV VSS LIN SW DRV GATE2 lirem_drv_feedback2
 
 .ends lirem_drv

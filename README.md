@@ -31,7 +31,10 @@ rail and a 1.62 to 1.98 V driver rail over -40 to 85 C, and delivers at least 16
 | VSS | ground | |
 
 The application network (`ip/lirem_network.sp`) feeds DRAIN from VPA, the 1.2 to 1.4 V PA rail.
-Raise EN shortly before the RF burst starts and drop it after the burst ends. With EN high and no
+Raise EN before the RF burst starts and drop it after the burst ends. The bias settles within
+about 2.5 us of the EN rise; a burst started 50 ns after it still overstresses the drain (the
+`seq_vds_peak` row in `signoff/pending`), while bursts started after the bias has settled stay
+below 4.2 V at tt in the probe runs of `doc/design_notes.rst`. With EN high and no
 RF the switch gate rests at VG and the switch draws an idle current, which the `sw` bench prints.
 A MODE change with EN high and no RF lifts the gate bias by the coupled step of DRV and lets the
 DC-feed current grow, so the next EN or MODE fall would overstress the drain.
