@@ -1,9 +1,12 @@
-"""Copy the results table of the last signoff run into README.md
+"""Copy the results table of a signoff run into README.md
 
 signoff run signoff/lirem.toml writes build/signoff/lirem/spec/table.md; this script puts that
-table between the results markers of README.md. Pass another table's path to use that one.
+table between the results markers of README.md, under a line that names the run.
+
+    python3 doc/splice_results.py --run "signoff run signoff/lirem.toml, commit abc1234" [TABLE]
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -13,19 +16,25 @@ END = "<!-- results end -->"
 
 def main():
     root = Path(__file__).resolve().parents[1]
-    if len(sys.argv) > 2:
-        sys.exit("usage: splice_results.py [TABLE]")
-    default = root / "build" / "signoff" / "lirem" / "spec" / "table.md"
-    table = Path(sys.argv[1]).resolve() if len(sys.argv) == 2 else default
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", required=True, help="the command and commit that made the table")
+    parser.add_argument("table", nargs="?", type=Path,
+                        default=root / "build" / "signoff" / "lirem" / "spec" / "table.md")
+    args = parser.parse_args()
+    table = args.table.resolve()
     readme = root / "README.md"
     if not table.is_file():
         sys.exit(f"{table}: missing; run signoff first")
+    rows = table.read_text().strip()
+    if not rows.startswith("| Row |"):
+        sys.exit(f"{table}: not a signoff results table")
     text = readme.read_text()
     if START not in text or END not in text:
         sys.exit(f"{readme}: results markers missing")
     head, rest = text.split(START, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(f"{head}{START}\n{table.read_text().strip()}\n{END}{tail}")
+    heading = f"Run: {args.run}; every corner of `signoff/lirem.limits.toml`."
+    readme.write_text(f"{head}{START}\n{heading}\n\n{rows}\n{END}{tail}")
     print(f"spliced {table} into {readme.name}")
 
 
