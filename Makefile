@@ -54,7 +54,7 @@ signoff: venv extracted
 extracted: $(MERGED)
 
 build/extracted/%.merged.spice: build/layout/%.gds layout/merge.py | venv
-	signoff extract signoff/$*.toml $*
+	signoff extract layout/extract.toml $*
 	python3 layout/merge.py build/extracted/$*.spice $@
 
 venv: $(VENV)/.installed

@@ -2,6 +2,7 @@
 
 .include ip/lirem_predrv.sp
 .include ip/lirem_switch.sp
+.include ip/lirem_network.sp
 .csparam rail={vdd}
 
 * driver rail through its source resistance
@@ -20,12 +21,15 @@ vmode mode 0 0
 xpredrv vdrv 0 en rfin pre lirem_predrv
 xdrv vdrv 0 en mode pre drv loop1 loop1 loop2 loop2 lirem_drv
 
-* switch with its gate held at mid-rail and its drain fed through Ldc
+* switch with its gate held at mid-rail, on the application network into 50 ohm
+* The network loads the drain as in the macro, so that the drain swing couples into the gate
+* through Cgd as it does there; the first cut fed the drain through the DC inductance alone.
 xswitch 0 drv vg 0 0 drain lirem_switch
 vgate gate_src 0 {vdd/2}
 rgate gate_src vg 1k
-vdrain drain_src 0 1.3
-ldrain drain_src drain 2.3n
+vvpa vpa 0 {vpa}
+xnetwork vpa drain rfout 0 lirem_network
+rload rfout 0 50
 
 .save v(drv) v(pre)
 

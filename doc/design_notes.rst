@@ -42,6 +42,18 @@ CI time with the EN-rise bench
    peak (4.317 against 4.317 V). The macro's configuration lists ``enrise``, ``seq`` and ``sw``
    first, and ``make signoff`` runs every configuration at once.
 
+   The second clean-clone run (commit f826553) still took 35 minutes 50 seconds. Signoff starts
+   the runs in the order of the rows that use them, so ``enrise``, whose row is the project's own
+   and comes after the locked ones, started last, at 23 minutes, whatever the bench order. The
+   16 ``sw`` runs were the largest share (122 of about 250 run-minutes). A copy of ``sw`` at
+   tt 915 MHz (``signoff sim`` with ``--at fc=915e6 --at vpa=1.3``, four runs side by side) gave
+   28.036% PAE and 17.117 dBm at 1200 ns in 263 s, and 28.029% and 17.115 dBm at 800 ns in
+   179 s; the drain's fundamental over 20 cycles at slow_hot 915 MHz moves by 0.004 dB from 800
+   to 1200 ns. ``sw`` now runs 800 ns. A 10 or 20 ps step limit cut the run to 110 s but moved
+   the PAE by 0.08 and 0.14 points and was not taken; a 20 ps limit on ``enrise`` saved only 14%
+   (fast_cold) and was not taken either. The driver's own ``drv_edge`` bench took 14.6 minutes
+   at tt in that CI run on the unjoined extraction and now simulates the joined one, about 25 s.
+
 Drain overstress after an abrupt RF stop
    ``signoff sim signoff/lirem.toml seq --corner tt`` gave a drain peak of 6.40 V (limit 5.5 V).
    The peak comes from the eight phase-stepped abrupt stops (4.8 to 6.4 V), not from steady
@@ -336,3 +348,64 @@ Drawn driver without slow-corner margin
    earlier failure of the predriver above). Retuning the shift and the NOR against the extracted
    netlist was not done in this change, so the macro still simulates the driver's schematic and
    the drawn driver stands in ``signoff/pending``.
+
+   Fixed in the next change. A probe copy of ``sw`` (400 ns, 915 MHz, VPA 1.2 V) with more nodes
+   saved showed the cause at the first stage's input. Its shifted gate is fed from the bottom of
+   the 16 pF through a transmission gate, which must pass the coupled edge at 0.6 to 1.3 V. At
+   slow_cold (schematic) the regular nfet of that gate cut off above about 0.6 V and the pfet
+   passed only 2.3 mA, so the gate's 1.4 pF crept up over 350 ps while PRE had risen in 100 ps;
+   the drawn wiring made that creep slower still, and OUT, which drives the 1850 um pull-up
+   through a second gate, then never fell far enough to set the delay node and release the
+   pull-down. Variants of the extracted netlist, each with its schematic changed to match
+   (Pout at slow_cold / slow_hot / tt, 915 MHz, 400 ns):
+
+   ================================================  ===============  ============  =======
+   Variant                                           slow_cold (dBm)  slow_hot      tt duty
+   ================================================  ===============  ============  =======
+   as drawn                                          no turn-on       no turn-on    --
+   regular gate doubled, stage-1 pfet 150 um         12.96            15.45         --
+   LVT gate 120/480 um (pfet 0.35 um long)           16.09            13.49         --
+   LVT gate 120/240 um, stage-1 pfet 300 um          16.01            14.15         53%
+   LVT gate 120/240 um, stage-1 pfet 150 um          16.33            15.65         57%
+   LVT gate 120/240 um, stage-1 pfet 225 um (kept)   16.19            15.22         55%
+   ================================================  ===============  ============  =======
+
+   The kept variant was drawn, extracted and put into the macro (``[[cell]] lirem_drv``).
+   ``signoff sim signoff/lirem.toml sw`` at all four corners (800 ns) then gave 16.05 to
+   16.25 dBm at slow_cold, 15.03 to 15.49 dBm at slow_hot and a PAE of 26.2% at tt 915 MHz,
+   against 28.0% with the schematic driver: 193.4 against 180.1 mW of DC power at the same
+   output. The drawn driver's wiring carries 1.2 pF on DRV, 0.57 pF of it to the VDRV trunk.
+
+Burst start after a stop, on the drawn driver
+   With the drawn driver in the macro, ``signoff sim`` of ``seq`` at fast_cold gave 5.70 V
+   (limit 5.5 V), against 5.46 V with the driver's schematic; the unchanged drawn driver gave
+   the same 5.70 V, so the parasitics, not the retuned stage, moved it. The peaks sit 1 to 2 ns
+   after the abrupt starts of the phase-stepped bursts, which come 50 ns after the previous
+   burst stopped, not at the stops. When a burst stops, DRV's mean of about 0.7 V leaves the
+   switch gate through Cc, the gate falls to about 0.2 V and recovers through R_g; 50 ns later
+   it still sat at 0.65 V instead of 0.92 V, and the first drain pulse, with the switch barely
+   conducting between pulses, rose to 5.7 V. A probe (``build/p``, not committed: RF from 20 to
+   150 ns, stopped, restarted abruptly 50 ns later at eight phases, fast_cold) reproduced it:
+   5.70 V at the worst phase. Attempts:
+
+   1. A smaller delay capacitor on the pull-down's delay node (10 x 10 and 8 x 8 um instead of
+      12 x 12), for a shorter first pulse: 5.65 and 5.61 V. Not kept at first.
+   2. R_g 300 instead of 600 ohm, so that the gate recovers sooner: 5.47 V in the probe. Kept;
+      the switch stage is redrawn with it. ``signoff run signoff/lirem.toml`` then gave 5.44 V
+      at fast_cold, but 5.65 V at tt and 5.62 V at slow_cold from the same burst starts, and
+      6.74 V (slow_cold) and 6.30 V (slow_hot) on the EN fall; see the next note. In the probe
+      at tt with VPA 1.4 V, R_g of 210 and 150 ohm left the starts unchanged (5.60 and 5.61 V).
+   3. The delay capacitor after all, with R_g at 300 ohm: 8 x 8 um gave 5.43 V at tt and 5.41 V
+      at slow_cold in the probe (VPA 1.4 V), 6 x 6 um 5.37 and 5.33 V. Kept at 6 x 6 um. It
+      shortens every pulse: ``sw`` at 915 MHz (probe copies of the configuration) gave
+      16.02 dBm at slow_cold against 16.04 with 8 x 8 um, 15.19 dBm at slow_hot and a 51.9%
+      duty at tt, 0.7 points less than with 8 x 8 um.
+
+Drive pulse when EN falls
+   The same run gave 6.74 V at slow_cold and 6.30 V at slow_hot 14 ns after EN fell, with no
+   RF for 90 ns before. A probe (RF from 20 to 150 ns, EN falling at 240 ns) showed it: PRE fell
+   to 0 V with EN and came back up to 1.57 V about 5 ns later, and the driver, whose hold was
+   still off, passed a 2.5 ns DRV pulse into the DC feed. The hold came from the delayed EN
+   alone, which the 1 um discharge device brings down over some 10 ns at slow_cold. HOLD is now
+   the NAND of EN and the delayed EN, so it rises at once when EN falls and still waits for the
+   delay when EN rises. The probe then gives 1.20 to 1.41 V at the four corners.

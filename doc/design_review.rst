@@ -126,7 +126,9 @@ that covers it. No limit was eased for any of them.
      - VG is set from the replica beside the switch (its gate-source voltage at 15 uA plus a
        5 uA, 24 kohm shift), inside the bias budget.
      - ``sw`` (VG from 0.87 to 0.94 V over the corners), ``bias_current`` and ``lin_iq_match``.
-       The conduction duty at slow_cold is still 39%, set by the drive.
+       The conduction duty at slow_cold was still 39%, set by the drive; with the drawn driver's
+       first stage retuned (design notes, Drawn driver without slow-corner margin) it is about
+       48% there.
    * - D3
      - The driver takes the PAE: 39 mA from VDRV at tt under RF, 10 to 15 mA between edges,
        15.6 mA with EN high and no RF.
@@ -134,7 +136,8 @@ that covers it. No limit was eased for any of them.
      - Each stage was measured on its own supply (design notes, Driver power budget). The
        last stage draws 23.7 mA at tt 915 MHz against a floor of about 16.5 mA for the switch's
        gate charge, and the drive stages take no static current between edges. The self-biased
-       predriver stages keep 15.6 mA with EN high and no RF.
+       predriver stages keep 15.6 mA with EN high and no RF. The drawn driver's wiring adds
+       about 13 mW at tt.
      - ``sw`` (``pae_pct``, ``idle_vdrv_ma``); ``sw_pae`` stays in ``signoff/pending``.
    * - D4
      - An RF burst 50 ns after EN rises overstresses the drain (5.95 V at fast_cold), because VG
@@ -143,6 +146,8 @@ that covers it. No limit was eased for any of them.
      - The driver holds DRV low at its last stage for a release delay longer than the bias
        settling at every corner (2.4 to 4.9 us). ``seq`` runs its eight phase-stepped stops with
        the drive released, and ``enrise`` starts RF 50 ns after EN and runs past the release.
+       With the drawn driver, bursts starting 50 ns after another and the EN fall needed R_g of
+       300 ohm, a shorter pull-down delay and a hold that follows EN at once (design notes).
      - ``seq_vds_peak`` and the project's ``enrise_vds_peak``.
    * - D5
      - With EN low the macro draws milliamperes (12 mA at tt with MODE high, 0.7 mA with MODE
@@ -173,5 +178,6 @@ that covers it. No limit was eased for any of them.
        held a duplicated EN inverter and a redundant clamp.
      - low
      - One chain subcircuit with its loop nodes as ports serves every break, and the drawn
-       driver keeps its loops at ports so that ``stab`` reaches them. The duplicates are gone.
+       driver keeps its loops at ports, so that ``stab`` breaks the loops of its extracted
+       netlist, which the macro simulates. The duplicates are gone.
      - ``stab_pm``.

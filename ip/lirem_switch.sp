@@ -22,9 +22,11 @@ xrsense VREP_INT VREP VSS sky130_fd_pr__res_high_po w=5.73 l=2
 * coupling capacitor Cc, 33 units of 30 x 30 um: 60 pF, five times the gate capacitance
 xcc1 DRV GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 
-* gate resistor R_g, about 600 ohm
-* keeps (R_VG + R_g)(Cc + Cgate) under 200 ns with a 1 kohm VG source
-xrg GATE VG VSS sky130_fd_pr__res_high_po w=2.85 l=4
+* gate resistor R_g, about 300 ohm
+* keeps (R_VG + R_g)(Cc + Cgate) under 200 ns with a 1 kohm VG source. When a burst stops, the
+* gate falls by DRV's mean through Cc and recovers through R_g; a burst starting 50 ns later met
+* a gate still about 0.27 V low and gave 5.70 V at the drain with 600 ohm (fast_cold, drawn driver).
+xrg GATE VG VSS sky130_fd_pr__res_high_po w=2.85 l=2
 
 * drain shunt, added to the switch's own drain charge at VPA = 1.4 V
 xcshunt DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2

@@ -41,7 +41,9 @@ set column_b {
     {mos xenn nfet_01v8 0.42 0.15 1 ENB EN VSS}
     {mos xdlydis nfet_01v8 1 0.15 1 ENRC ENB VSS}
     {mos xrdy1p pfet_01v8 2 0.15 1 HOLD ENRC VDRV}
-    {mos xrdy1n nfet_01v8 1 0.15 1 HOLD ENRC VSS}
+    {mos xrdy1q pfet_01v8 4 0.15 1 HOLD EN VDRV}
+    {mos xrdy1n nfet_01v8 2 0.15 1 HOLD ENRC HSTACK}
+    {mos xrdy1m nfet_01v8 2 0.15 1 HSTACK EN VSS}
     {mos xrdy2p pfet_01v8 4 0.15 1 READY HOLD VDRV}
     {mos xrdy2n nfet_01v8 2 0.15 1 READY HOLD VSS}
     {mos xp1a pfet_01v8 5 0.15 4 SW MODE VDRV}
@@ -65,21 +67,21 @@ set column_c {
     {mos xndp2 pfet_01v8 5 0.15 12 DLYB SW VDRV}
     {mos xndn1 nfet_01v8 4.8 0.15 5 DLYB MID NDS}
     {mos xndn2 nfet_01v8 4.8 0.15 5 NDS SW VSS}
-    {mim xcdly 12 12 DLYB VSS}
+    {mim xcdly 6 6 DLYB VSS}
     {mos xnorp1 pfet_01v8 5 0.15 48 NRS DLYB VDRV 1.5 1.5}
     {mos xnorp2 pfet_01v8 5 0.15 48 GATEN GATE1 NRS 1.5 1.5}
     {mos xnorn1 nfet_01v8 5 0.15 12 GATEN DLYB VSS}
     {mos xnorn2 nfet_01v8 5 0.15 12 GATEN GATE1 VSS}
     {mos xbp1a pfet_01v8 5 0.15 30 MID GATE1 VDRV 2 2}
-    {mos xbp1b pfet_01v8 5 0.15 30 MID GATE1 VDRV 2 2}
+    {mos xbp1b pfet_01v8 5 0.15 15 MID GATE1 VDRV 2 2}
     {mos xp1 pfet_01v8_lvt 5 0.35 20 MID GATE1 VDRV}
     {mos xn1 nfet_01v8_lvt 5 0.15 8 MID GATE1 VSS}
     {mos xbn1 nfet_01v8 5 0.15 44 MID GATE1 VSS 2 2}
     {mos xrdsw nfet_01v8 4 0.15 1 RDN SW VSS}
     {res xrd 0.69 4.5 GATE1 RDN}
     {res xra 0.69 4.5 PRE GATE1}
-    {mos xbyp pfet_01v8 5 0.15 24 CBOT LIN GATE1}
-    {mos xbyn nfet_01v8 5 0.15 12 CBOT SW GATE1}
+    {mos xbyp pfet_01v8_lvt 5 0.35 48 CBOT LIN GATE1}
+    {mos xbyn nfet_01v8_lvt 5 0.15 24 CBOT SW GATE1}
     {mos xlinp pfet_01v8_lvt 5 0.35 24 RSER SW GATE1}
     {mos xlinn nfet_01v8_lvt 5 0.15 12 RSER LIN GATE1}
     {res xrs1 5.73 0.8 PRE RSER}

@@ -85,8 +85,10 @@ set edge_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
     w 50 l 0.5 nf 1 guard 0 topc 1 botc 0]
 set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $unit_size l $unit_size nx 1 ny 1]
+set rg_length 2.0
+set rg_half [expr {$rg_length / 2.0}]
 set rg_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 \
-    w 2.85 l 4 guard 0]
+    w 2.85 l $rg_length guard 0]
 set rrep_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
     w 5.73 l 2 guard 0]
 
@@ -286,12 +288,12 @@ tag GATE m3 [expr {$ring_x1 - 6}] $gate_y1 [expr {$ring_x1 - 2}] $gate_y2
 
 # Gate resistor R_g below the gate strap, VG at its far end
 set rg_x [expr {$cc_right + $cc_gap / 2.0}]
-set rg_y [expr {$gate_y1 - 4.28 - 2}]
+set rg_y [expr {$gate_y1 - 4.28 - $rg_half}]
 place $rg_cell $rg_x $rg_y
-stack {m2 m3} [expr {$rg_x - 1.2}] [expr {$rg_y + 2.1}] [expr {$rg_x + 1.2}] $gate_y1
-rect via1 [expr {$rg_x - 1.2}] [expr {$rg_y + 2.1}] [expr {$rg_x + 1.2}] [expr {$rg_y + 3.9}]
-rect via2 [expr {$rg_x - 1.2}] [expr {$rg_y + 2.1}] [expr {$rg_x + 1.2}] [expr {$rg_y + 3.9}]
-tag VG m1 [expr {$rg_x - 1.4}] [expr {$rg_y - 4.0}] [expr {$rg_x + 1.4}] [expr {$rg_y - 2.0}]
+stack {m2 m3} [expr {$rg_x - 1.2}] [expr {$rg_y + $rg_half + 0.1}] [expr {$rg_x + 1.2}] $gate_y1
+rect via1 [expr {$rg_x - 1.2}] [expr {$rg_y + $rg_half + 0.1}] [expr {$rg_x + 1.2}] [expr {$rg_y + $rg_half + 1.9}]
+rect via2 [expr {$rg_x - 1.2}] [expr {$rg_y + $rg_half + 0.1}] [expr {$rg_x + 1.2}] [expr {$rg_y + $rg_half + 1.9}]
+tag VG m1 [expr {$rg_x - 1.4}] [expr {$rg_y - $rg_half - 2.0}] [expr {$rg_x + 1.4}] [expr {$rg_y - $rg_half}]
 
 # Port labels
 tag VSS m2 $xl $bottom_edge $xr [expr {$bottom_edge + 2}]
