@@ -53,6 +53,8 @@ CI time with the EN-rise bench
    the PAE by 0.08 and 0.14 points and was not taken; a 20 ps limit on ``enrise`` saved only 14%
    (fast_cold) and was not taken either. The driver's own ``drv_edge`` bench took 14.6 minutes
    at tt in that CI run on the unjoined extraction and now simulates the joined one, about 25 s.
+   The clean-clone CI run of commit 675971f, with the drawn driver in the macro, took 23 minutes
+   51 seconds; ``enrise`` still started last, at 12.7 minutes, and ended the run at 22.7.
 
 Drain overstress after an abrupt RF stop
    ``signoff sim signoff/lirem.toml seq --corner tt`` gave a drain peak of 6.40 V (limit 5.5 V).
@@ -182,6 +184,11 @@ Pout and PAE at the slow corners
    about 12 mW in the Q = 20 series branch and match (4.5 of the 17 ohm), about 6 mW in the DC
    feed, which carries a large AC current at q = 1.412, and most of the rest in the switch with
    its 1.5 V gate high level. The driver rail adds 50 mW.
+
+   With the drawn driver in the macro and its first stage retuned (drive chain below), the
+   clean-clone CI run of commit 675971f gives 16.02 to 16.13 dBm at slow_cold, which meets the
+   row there, 15.18 dBm at slow_hot 915 MHz, and a PAE of 24.47% at slow_hot and 26.4% at tt
+   (915 MHz), below the schematic driver's because of the drawn wiring.
 
 Bias blocks
 -----------
