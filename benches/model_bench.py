@@ -1,0 +1,307 @@
+"""Lirem model bench"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = ("lirem_ref", "lirem_mirror", "lirem_predrv", "lirem_drv", "lirem_switch")
+COMPARE_HZ = 900e6
+ON_VDS = 0.05
+CHARGE_STEP_V = 0.1
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class BenchError(Exception):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def assignments(text):
+    return {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)(?=\s|$)", text)}
+
+
+def network_parameters(path):
+    """Default parameters of lirem_network, from its .subckt and first .param lines."""
+    with open(path) as handle:
+        lines = [line.strip() for line in handle]
+    subckt = next((line for line in lines if line.lower().startswith(".subckt lirem_network")), None)
+    params = next((line for line in lines if line.lower().startswith(".param")), None)
+    if subckt is None or params is None:
+        raise BenchError(f"{path}: no lirem_network subcircuit with a .param line")
+    found = {**assignments(subckt), **assignments(params)}
+    names = {"f0": "f0_hz", "qpass": "qpass", "qloaded": "qloaded", "rloss": "rloss_ohm", "rmatch": "rmatch_ohm", "ldc": "ldc_h"}
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise BenchError(f"{path}: no value for {', '.join(missing)}")
+    return {key: spice_number(found[name]) for name, key in names.items()}
+
+
+def element_value(path, name):
+    """Value of a two-terminal element line such as 'rvpa vpa_src vpa 0.05'."""
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) >= 4 and fields[0].lower() == name:
+                return spice_number(fields[3])
+    raise BenchError(f"{path}: no element {name}")
+
+
+def strap_resistance(path, temperature):
+    with open(path) as handle:
+        found = assignments(handle.read())
+    if "rstrap" not in found or "tcstrap" not in found:
+        raise BenchError(f"{path}: no rstrap and tcstrap")
+    return spice_number(found["rstrap"]) * (1 + spice_number(found["tcstrap"]) * (temperature - 27))
+
+
+def prepare(deck, folder, header, netlist, params=()):
+    """Copy a bench deck into folder with the corner's header and cells and absolute includes."""
+    with open(os.path.join(ROOT, deck)) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            if os.path.splitext(os.path.basename(fields[1]))[0] in CELLS:
+                continue
+            line = f".include {os.path.join(ROOT, fields[1])}"
+        body.append(line)
+    top = [lines[0], f".include {header}", f".include {netlist}"] + [f".param {name}={value:.9g}" for name, value in params]
+    path = os.path.join(folder, os.path.basename(deck))
+    with open(path, "w") as handle:
+        handle.write("\n".join(top + body) + "\n")
+    return path
+
+
+def run_ngspice(deck, folder, minutes):
+    """Run a deck in batch; any ngspice error or a time-out fails the bench."""
+    log = os.path.splitext(deck)[0] + ".log"
+    name = os.path.basename(deck)
+    started = time.time()
+    print(f"model bench: running {name}", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: no result within {minutes} minutes") from None
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed ({errors[0] if errors else 'exit ' + str(result.returncode)}), see {log}")
+    print(f"model bench: {name} done in {time.time() - started:.0f} s", flush=True)
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)}
+
+
+def read_pairs(path, count):
+    """wrdata columns (x, y1, x, y2, ...) as x and the y columns."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable table ({error})") from None
+    if table.shape[1] != 2 * count or table.shape[0] < 8 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: expected {count} finite columns of at least 8 rows")
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+def on_conductance(gate, drain, gate_high, vds=ON_VDS):
+    """R_on at the coupled gate level and the gate voltage where the conductance extrapolates to zero.
+
+    The conductance is fitted with a line over the 0.3 V below the gate level, which is the
+    triode law that the model's conductance ramp assumes.
+    """
+    conductance = drain / vds
+    if not (gate[0] <= gate_high - 0.3 and gate_high <= gate[-1]):
+        raise BenchError(f"the conductance sweep does not reach {gate_high:.3f} V")
+    fitted = (gate >= gate_high - 0.3) & (gate <= gate_high)
+    slope, intercept = np.polyfit(gate[fitted], conductance[fitted], 1)
+    g_high = float(np.interp(gate_high, gate, conductance))
+    if not (slope > 0 and g_high > 0):
+        raise BenchError("the switch conductance does not rise with its gate")
+    return 1 / g_high, -intercept / slope
+
+
+def drive_figures(time, gate, frequency, threshold, cycles=10):
+    """Conduction duty, gate high level and linear-ramp edge times over the last cycles.
+
+    An edge is the time the overdrive (gate less threshold) takes from 10 % to 90 % of its
+    high level, over 0.8: the ramp of the same slope from zero to the high level.
+    """
+    period = 1 / frequency
+    start = time[-1] - cycles * period
+    grid, samples = measure.window(time, gate, start, time[-1])
+    overdrive = samples - threshold
+    on = overdrive > 0
+    duty = float(np.mean(on))
+    if not 0.05 < duty < 0.95:
+        raise BenchError(f"the switch conducts {100 * duty:.1f} % of the period")
+    upper = overdrive > 0.5 * overdrive.max()
+    high = float(np.mean(overdrive[upper]))
+
+    def crossings(level, rising):
+        above = overdrive > level
+        index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+        fraction = (level - overdrive[index]) / (overdrive[index + 1] - overdrive[index])
+        return grid[index] + fraction * (grid[index + 1] - grid[index])
+
+    edges = {}
+    for name, rising in (("rise_s", True), ("fall_s", False)):
+        low, top = crossings(0.1 * high, rising), crossings(0.9 * high, rising)
+        first, second = (low, top) if rising else (top, low)
+        spans = []
+        for moment in first:
+            later = second[second > moment]
+            if len(later) and later[0] - moment < period / 2:
+                spans.append(later[0] - moment)
+        if len(spans) < cycles - 2:
+            raise BenchError(f"only {len(spans)} gate {name[:4]} edges in {cycles} cycles")
+        edges[name] = float(np.mean(spans)) / 0.8
+    return {"duty": duty, "gate_high_v": threshold + high, **edges}
+
+
+def charge_table(time, voltage, current, step=CHARGE_STEP_V):
+    """Drain charge against drain voltage from a ramp, on an even voltage grid from 0 V."""
+    if np.any(np.diff(voltage) < 0):
+        raise BenchError("the drain ramp does not rise monotonically")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    top = math.floor(voltage[-1] / step + 1e-9) * step
+    volts = np.arange(0.0, top + step / 2, step)
+    charges = np.interp(volts, voltage, charge)
+    charges -= charges[0]
+    if np.any(np.diff(charges) <= 0):
+        raise BenchError("the drain charge does not rise with the drain voltage")
+    return volts, charges
+
+
+def toml_list(values):
+    return "[" + ", ".join(f"{v:.9g}" for v in values) + "]"
+
+
+def write_params(path, sections):
+    with open(path, "w") as handle:
+        handle.write("# Lirem model parameters, written by benches/model_bench.py from block simulations\n")
+        for section, entries in sections.items():
+            handle.write(f"\n[{section}]\n")
+            for key, value in entries.items():
+                text = toml_list(value) if isinstance(value, (list, np.ndarray)) else f"{value:.9g}"
+                handle.write(f"{key} = {text}\n")
+
+
+def run_model(params_path, folder):
+    result = subprocess.run([sys.executable, "-m", "model", "macro", params_path], cwd=ROOT, capture_output=True, text=True,
+                            timeout=300)
+    with open(os.path.join(folder, "model.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the model failed: {result.stderr.strip()}")
+    for line in result.stdout.splitlines():
+        if not re.match(r"^\w+ = ", line):
+            print(line)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE)}
+    for name in ("model_eff_pct", "model_pout_dbm", "flat_db", "imd3_dbc"):
+        if name not in figures:
+            raise BenchError(f"the model printed no {name}")
+    return figures
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run the bench through signoff")
+    return value
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    temperature = float(environment("SIGNOFF_TEMP"))
+    vpa = float(environment("SIGNOFF_VPA"))
+
+    # transistor switched-mode bench at the comparison frequency
+    deck = prepare("benches/sw.sp", folder, header, netlist, [("fc", COMPARE_HZ)])
+    run_ngspice(deck, folder, 9)
+    steady = measure.read_columns(os.path.join(folder, "sw_steady.txt"), measure.STEADY_COLUMNS)
+    transistor = measure.switched_figures(steady, COMPARE_HZ, 50.0, 0.0)
+
+    # linear-mode bias from the bias blocks
+    bias = run_ngspice(prepare("benches/model_bias.sp", folder, header, netlist), folder, 3)
+    if "bias_v" not in bias or "bias_early_v" not in bias:
+        raise BenchError("model_bias.sp printed no bias")
+    if abs(bias["bias_v"] - bias["bias_early_v"]) > 2e-3:
+        raise BenchError(f"the linear-mode bias moves {bias['bias_v'] - bias['bias_early_v']:.4f} V in its last microsecond")
+
+    # switch sweeps, drain charge and the linear chain's gain
+    printed = run_ngspice(prepare("benches/model_switch.sp", folder, header, netlist, [("bias_v", bias["bias_v"])]), folder, 3)
+    if "chain_gain_vv" not in printed:
+        raise BenchError("model_switch.sp printed no chain gain")
+    gate_on, (drain_on,) = read_pairs(os.path.join(folder, "model_on.txt"), 1)
+    gate_pa, (drain_pa,) = read_pairs(os.path.join(folder, "model_transfer.txt"), 1)
+    ramp_time, (ramp_voltage, ramp_current) = read_pairs(os.path.join(folder, "model_charge.txt"), 2)
+
+    # drive at the switch gate, in the transistor bench
+    coarse = drive_figures(steady["time"], steady["gate"], COMPARE_HZ, float(np.mean(steady["vrep"])))
+    ron, threshold = on_conductance(gate_on, drain_on, coarse["gate_high_v"])
+    drive = drive_figures(steady["time"], steady["gate"], COMPARE_HZ, threshold)
+    off_current = float(np.interp(float(np.min(steady["gate"])), gate_pa, drain_pa))
+    roff = min(vpa / max(off_current, 1e-15), 1e12)
+    volts, charges = charge_table(ramp_time, ramp_voltage, ramp_current)
+
+    params_path = os.path.join(folder, "model_params.toml")
+    write_params(params_path, {
+        "supply": {"vpa_v": vpa, "rsupply_ohm": element_value(os.path.join(ROOT, "benches/sw.sp"), "rvpa")},
+        "switch": {"ron_ohm": ron, "roff_ohm": roff, "rstrap_ohm": strap_resistance(os.path.join(ROOT, "benches/strap.sp"), temperature)},
+        "drive": {"frequency_hz": COMPARE_HZ, "duty": drive["duty"], "rise_s": drive["rise_s"], "fall_s": drive["fall_s"]},
+        "shunt": {"voltage_v": volts, "charge_c": charges},
+        "network": {**network_parameters(os.path.join(ROOT, "ip/lirem_network.sp")),
+                    "rload_ohm": element_value(os.path.join(ROOT, "benches/sw.sp"), "rload")},
+        "band": {"fmin_hz": 0.8e9, "fmax_hz": 1.0e9, "points": 11, "compare_hz": COMPARE_HZ},
+        "linear": {"frequency_hz": COMPARE_HZ, "bias_v": bias["bias_v"], "chain_gain_db": 20 * math.log10(printed["chain_gain_vv"]),
+                   "fit_span_v": 0.5, "target_dbm": 10.0, "gate_v": gate_pa, "drain_a": drain_pa},
+    })
+    model = run_model(params_path, folder)
+
+    figures = {
+        "eff_error_pts": abs(model["model_eff_pct"] - transistor["eff_pct"]),
+        "flat_db": model["flat_db"],
+        "imd3_dbc": model["imd3_dbc"],
+        "model_pout_dbm": model["model_pout_dbm"],
+        "model_eff_pct": model["model_eff_pct"],
+        "sw_pout_dbm": transistor["pout_dbm"],
+        "sw_eff_pct": transistor["eff_pct"],
+        "ron_ohm": ron,
+        "vth_v": threshold,
+        "duty_pct": 100 * drive["duty"],
+        "rise_ps": 1e12 * drive["rise_s"],
+        "fall_ps": 1e12 * drive["fall_s"],
+        "lin_bias_v": bias["bias_v"],
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

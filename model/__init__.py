@@ -1,0 +1,1 @@
+"""Lirem Class-E output stage model"""

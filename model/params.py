@@ -1,0 +1,106 @@
+"""Model parameter file: TOML written by the model bench from block simulations"""
+
+import math
+import tomllib
+
+import numpy as np
+
+
+class ParamError(Exception):
+    pass
+
+
+# section, key: (least, greatest); None is open
+SCALARS = {
+    "supply": {"vpa_v": (0.5, 5.0), "rsupply_ohm": (0.0, 10.0)},
+    "switch": {"ron_ohm": (1e-3, 1e3), "roff_ohm": (1e2, 1e15), "rstrap_ohm": (0.0, 10.0)},
+    "drive": {"frequency_hz": (1e8, 1e10), "duty": (0.05, 0.95), "rise_s": (0.0, 1e-9), "fall_s": (0.0, 1e-9)},
+    "network": {
+        "f0_hz": (1e8, 1e10), "qpass": (1.0, 1e4), "qloaded": (0.5, 100.0), "rloss_ohm": (0.0, 100.0),
+        "rmatch_ohm": (0.1, 49.0), "ldc_h": (1e-12, 1e-6), "rload_ohm": (1.0, 1e3),
+    },
+    "band": {"fmin_hz": (1e8, 1e10), "fmax_hz": (1e8, 1e10), "points": (2, 201), "compare_hz": (1e8, 1e10)},
+    "linear": {
+        "frequency_hz": (1e8, 1e10), "bias_v": (0.0, 5.0), "chain_gain_db": (-40.0, 80.0),
+        "fit_span_v": (0.05, 2.0), "target_dbm": (-30.0, 40.0),
+    },
+}
+TABLES = {
+    "shunt": ("voltage_v", "charge_c"),
+    "linear": ("gate_v", "drain_a"),
+}
+
+
+def load(path):
+    try:
+        with open(path, "rb") as handle:
+            raw = tomllib.load(handle)
+    except FileNotFoundError:
+        raise ParamError(f"{path}: no such parameter file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParamError(f"{path}: not a readable parameter file ({error})") from None
+    return check(raw, path)
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamError(f"{where}: {value!r} is not a finite number")
+    return float(value)
+
+
+def check(raw, path="parameters"):
+    """Every entry present, numeric and in range; tables monotonic in their first column."""
+    params = {}
+    for section in sorted(set(SCALARS) | set(TABLES)):
+        entries = raw.get(section)
+        if not isinstance(entries, dict):
+            raise ParamError(f"{path}: section [{section}] is missing")
+        known = set(SCALARS.get(section, {})) | set(TABLES.get(section, ()))
+        unknown = sorted(set(entries) - known)
+        if unknown:
+            raise ParamError(f"{path}: [{section}] has unknown entries {', '.join(unknown)}")
+        params[section] = {}
+        for key, (least, greatest) in SCALARS.get(section, {}).items():
+            where = f"{path}: {section}.{key}"
+            if key not in entries:
+                raise ParamError(f"{where} is missing")
+            value = number(entries[key], where)
+            if not least <= value <= greatest:
+                raise ParamError(f"{where} = {value:g} lies outside {least:g} to {greatest:g}")
+            params[section][key] = value
+        if section in TABLES:
+            abscissa, ordinate = TABLES[section]
+            columns = []
+            for key in (abscissa, ordinate):
+                where = f"{path}: {section}.{key}"
+                if key not in entries:
+                    raise ParamError(f"{where} is missing")
+                if not isinstance(entries[key], list) or len(entries[key]) < 8:
+                    raise ParamError(f"{where} must be a list of at least 8 numbers")
+                columns.append(np.array([number(v, f"{where}[{i}]") for i, v in enumerate(entries[key])]))
+            if len(columns[0]) != len(columns[1]):
+                raise ParamError(f"{path}: {section}.{abscissa} and {section}.{ordinate} differ in length")
+            if np.any(np.diff(columns[0]) <= 0):
+                raise ParamError(f"{path}: {section}.{abscissa} does not increase")
+            params[section][ordinate.split("_")[0]] = (columns[0], columns[1])
+
+    # relations between entries
+    switch, band, drive = params["switch"], params["band"], params["drive"]
+    if switch["roff_ohm"] <= 100 * switch["ron_ohm"]:
+        raise ParamError(f"{path}: switch.roff_ohm must exceed 100 times switch.ron_ohm")
+    if not band["fmin_hz"] < band["fmax_hz"]:
+        raise ParamError(f"{path}: band.fmin_hz must lie below band.fmax_hz")
+    if not band["fmin_hz"] <= band["compare_hz"] <= band["fmax_hz"]:
+        raise ParamError(f"{path}: band.compare_hz lies outside the band")
+    if band["points"] != int(band["points"]):
+        raise ParamError(f"{path}: band.points must be a whole number")
+    if drive["rise_s"] + drive["fall_s"] >= drive["duty"] / drive["frequency_hz"]:
+        raise ParamError(f"{path}: drive.rise_s and drive.fall_s exceed the conduction time")
+    volts, coulombs = params["shunt"]["charge"]
+    if volts[0] != 0 or np.any(np.diff(coulombs) <= 0):
+        raise ParamError(f"{path}: shunt.voltage_v must start at 0 and shunt.charge_c must increase")
+    gate, _ = params["linear"]["drain"]
+    linear = params["linear"]
+    if not (gate[0] <= linear["bias_v"] - linear["fit_span_v"] and linear["bias_v"] + linear["fit_span_v"] <= gate[-1]):
+        raise ParamError(f"{path}: linear.gate_v does not cover linear.bias_v +/- linear.fit_span_v")
+    return params

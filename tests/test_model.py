@@ -1,0 +1,212 @@
+"""Lirem model tests"""
+
+import math
+import os
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from model.classe import ModelError, solve_design
+from model.loaded import loaded
+from model.macro import flatness_db, switched, sweep
+from model.params import ParamError, load
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def design_case(name):
+    with open(os.path.join(CASES, "model_design.toml"), "rb") as handle:
+        cases = {case["name"]: case for case in tomllib.load(handle)["case"]}
+    return cases[name]
+
+
+def solve_case(case):
+    return solve_design(case["q"], 2 * case["duty"], case["m_on"], case["m_off"])
+
+
+def params_text():
+    with open(os.path.join(CASES, "model_params.toml")) as handle:
+        return handle.read()
+
+
+def write(tmp_path, text):
+    path = tmp_path / "params.toml"
+    path.write_text(text)
+    return str(path)
+
+
+# the five tests of the model
+
+def test_rf_choke_power():
+    case = design_case("rf_choke")
+    result = solve_case(case)
+    print(f"RF choke: K_P = {result['K_P']:.5f}, K_C = {result['K_C']:.5f}, K_X = {result['K_X']:.5f}")
+    for name, value in case["expect"].items():
+        assert result[name] == pytest.approx(value, rel=2e-3), name
+
+
+def test_finite_feed_power():
+    case = design_case("finite_feed")
+    result = solve_case(case)
+    print(f"q = 1.412: K_P = {result['K_P']:.5f}, K_C = {result['K_C']:.5f}, K_L = {result['K_L']:.5f}")
+    # the solver gives 1.3632 against the published 1.365
+    for name, value in case["expect"].items():
+        assert result[name] == pytest.approx(value, rel=3e-3), name
+    assert abs(result["K_X"]) < 0.01
+
+
+def test_finite_feed_switches_at_zero_voltage_and_slope():
+    case = design_case("finite_feed")
+    design = solve_case(case)
+
+    # the same design as a circuit with a nearly ideal switch and a high loaded Q
+    circuit = loaded(design, 1e4, 1e-6, 1e9, 1.0)
+    print(f"turn-on at {circuit['v_switch']:.2e} V_DD, slope {circuit['slope_switch']:.2e} omega V_DD, "
+          f"peak {circuit['v_peak']:.3f} V_DD")
+    assert abs(circuit["v_switch"]) < 0.01
+    assert abs(circuit["slope_switch"]) < 0.01
+    assert circuit["v_peak"] == pytest.approx(3.647, rel=0.01)
+    assert circuit["P_out"] == pytest.approx(design["K_P"], rel=0.01)
+
+    # a switch held on for 70 % of the period turns on away from zero voltage
+    late = loaded(design, 1e4, 1e-6, 1e9, 1.4)
+    assert abs(late["v_switch"]) > 0.1 or abs(late["slope_switch"]) > 0.1
+
+
+def test_swapped_switch_resistances_change_the_result():
+    normal = solve_design(1.412, 1.0, 0.01, 1000.0)
+    assert normal["eta"] == pytest.approx(0.9543, abs=1e-3)
+    with pytest.raises(ModelError):
+        solve_design(1.412, 1.0, 1000.0, 0.01)
+
+    # at 35 % duty the loaded circuit swapped conducts for 65 %
+    design = solve_design(1.412, 0.7, 0.01, 1000.0)
+    kept = loaded(design, 5.0, 0.01, 1000.0, 0.7)
+    swapped = loaded(design, 5.0, 1000.0, 0.01, 0.7)
+    print(f"35 % duty: eta {100 * kept['eta']:.2f} % kept, {100 * swapped['eta']:.2f} % swapped")
+    assert kept["eta"] - swapped["eta"] > 0.2
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    with pytest.raises(ParamError, match="not a readable parameter file"):
+        load(os.path.join(CASES, "model_params_garbled.toml"))
+    result = subprocess.run([sys.executable, "-m", "model", "macro", os.path.join(CASES, "model_params_garbled.toml")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not a readable parameter file" in result.stderr
+
+
+# more of the parameter file
+
+def test_parameter_file_reads():
+    params = load(os.path.join(CASES, "model_params.toml"))
+    assert params["switch"]["ron_ohm"] == 0.5
+    assert params["shunt"]["charge"][1][2] == pytest.approx(22e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ron_ohm = 0.5\n", "", "switch.ron_ohm is missing"),
+    ("duty = 0.5\n", "duty = 1.5\n", "drive.duty = 1.5 lies outside"),
+    ("ron_ohm = 0.5\nroff_ohm = 1.0e7\n", "ron_ohm = 1.0e7\nroff_ohm = 0.5\n", "switch.ron_ohm = 1e\\+07 lies outside"),
+    ("[band]\n", "[bands]\n", "section \\[band\\] is missing"),
+    ("rise_s = 60e-12\n", "rise_s = \"fast\"\n", "drive.rise_s: 'fast' is not a finite number"),
+    ("6.0, 7.0]\ncharge_c", "6.0, 5.0]\ncharge_c", "shunt.voltage_v does not increase"),
+    ("fit_span_v = 0.5\n", "fit_span_v = 0.5\nfit_spam_v = 0.5\n", "unknown entries fit_spam_v"),
+])
+def test_bad_parameter_fails_and_names_it(tmp_path, old, new, message):
+    text = params_text()
+    assert old in text
+    with pytest.raises(ParamError, match=message):
+        load(write(tmp_path, text.replace(old, new)))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParamError, match="no such parameter file"):
+        load(str(tmp_path / "absent.toml"))
+
+
+# the macro
+
+def test_macro_figures_from_a_parameter_file():
+    params = load(os.path.join(CASES, "model_params.toml"))
+    result = switched(params, 9e8)
+    print(f"900 MHz: {result['pout_dbm']:.2f} dBm, {result['eff_pct']:.1f} %, peak {result['vds_peak_v']:.2f} V")
+    assert 14 < result["pout_dbm"] < 20
+    assert 35 < result["eff_pct"] < 80
+    assert 2.5 * 1.3 < result["vds_peak_v"] < 4.0 * 1.3
+
+    # a worse switch costs efficiency
+    worse = {**params, "switch": {**params["switch"], "ron_ohm": 2.0}}
+    assert switched(worse, 9e8)["eff_pct"] < result["eff_pct"] - 5
+
+    # a slow fall costs more than a fast one
+    slow = {**params, "drive": {**params["drive"], "fall_s": 200e-12}}
+    assert switched(slow, 9e8)["eff_pct"] < result["eff_pct"]
+
+    frequencies, results = sweep(params)
+    assert len(results) == 5
+    assert flatness_db(results) == pytest.approx(max(r["pout_dbm"] for r in results) - min(r["pout_dbm"] for r in results))
+
+
+def test_flatness_takes_the_spread_in_either_order():
+    assert flatness_db([{"pout_dbm": 17.0}, {"pout_dbm": 16.2}]) == pytest.approx(0.8)
+    assert flatness_db([{"pout_dbm": 16.2}, {"pout_dbm": 17.0}]) == pytest.approx(0.8)
+
+
+def test_model_cli_prints_the_figures():
+    result = subprocess.run([sys.executable, "-m", "model", "macro", os.path.join(CASES, "model_params.toml")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    for name in ("model_eff_pct", "model_pout_dbm", "flat_db", "imd3_dbc"):
+        assert f"\n{name} = " in result.stdout
+    design = subprocess.run([sys.executable, "-m", "model", "design"], cwd=ROOT, capture_output=True, text=True)
+    assert design.returncode == 0 and "K_P = 1.363" in design.stdout
+
+
+# the solvers against known answers
+
+def test_table_3_2_design_set():
+    case = design_case("table_3_2")
+    result = solve_case(case)
+    for name, value in case["expect"].items():
+        assert result[name] == pytest.approx(value, rel=3e-3), name
+
+
+def test_network_solver_matches_time_stepping():
+    """The loaded circuit at Q_0 = 2, against 150 cycles of an ODE integrator from rest."""
+    design = solve_design(1.412, 1.0, 0.01, 1000.0)
+    circuit = loaded(design, 2.0, 0.01, 1000.0, 1.0)
+    k_l, k_c = design["K_L"], design["K_C"]
+    l1, c1 = circuit["L_1"], circuit["C_1"]
+    g_on, g_off = k_c / 0.01, k_c / 1000.0
+
+    def derivative(t, x):
+        v, i_l, i_1, v_1 = x
+        g = g_on if t % (2 * math.pi) < math.pi else g_off
+        return [(i_l - g * v - i_1) / k_c, (1 - v) / k_l, (v - v_1 - i_1) / l1, i_1 / c1]
+
+    state = [0.0, 0.0, 0.0, 0.0]
+    period = 2 * math.pi
+    for cycle in range(150):
+        for half in (0, 1):
+            span = (cycle * period + half * math.pi, cycle * period + (half + 1) * math.pi)
+            state = solve_ivp(derivative, span, state, method="LSODA", rtol=1e-9, atol=1e-12).y[:, -1]
+    final = solve_ivp(derivative, (150 * period, 151 * period), state, method="LSODA", rtol=1e-9, atol=1e-12,
+                      dense_output=True, max_step=period / 2000)
+    grid = np.linspace(150 * period, 151 * period, 20001)
+    v, i_l, i_1, _ = final.sol(grid)
+    eta = np.trapezoid(i_1**2, grid) / np.trapezoid(i_l, grid)
+    print(f"Q_0 = 2: eta {100 * circuit['eta']:.3f} % solved, {100 * eta:.3f} % stepped")
+    assert circuit["eta"] == pytest.approx(eta, abs=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the thesis' table 3.2 gives 91.94 % at Q_0 = 2; this solver and "
+                                       "the time-stepping test above both give 95.33 % for the circuit of its fig. 3.3")
+def test_table_3_2_loaded_efficiency():
+    design = solve_design(1.412, 1.0, 0.01, 1000.0)
+    assert loaded(design, 2.0, 0.01, 1000.0, 1.0)["eta"] == pytest.approx(0.9194, abs=2e-3)
