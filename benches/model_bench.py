@@ -73,6 +73,7 @@ def prepare(deck, folder, header, netlist, params=()):
     """Copy a bench deck into folder with the corner's header and cells and absolute includes."""
     with open(os.path.join(ROOT, deck)) as handle:
         lines = handle.read().splitlines()
+    given = {name.lower() for name, _ in params}
     body = []
     for line in lines[1:]:
         fields = line.split()
@@ -80,6 +81,10 @@ def prepare(deck, folder, header, netlist, params=()):
             if os.path.splitext(os.path.basename(fields[1]))[0] in CELLS:
                 continue
             line = f".include {os.path.join(ROOT, fields[1])}"
+
+        # a value given here replaces the deck's own default, which ngspice would keep otherwise
+        if fields and fields[0].lower() == ".param" and set(assignments(line)) & given:
+            continue
         body.append(line)
     top = [lines[0], f".include {header}", f".include {netlist}"] + [f".param {name}={value:.9g}" for name, value in params]
     path = os.path.join(folder, os.path.basename(deck))
@@ -141,8 +146,9 @@ def on_conductance(gate, drain, gate_high, vds=ON_VDS):
 def drive_figures(time, gate, frequency, threshold, cycles=10):
     """Conduction duty, gate high level and linear-ramp edge times over the last cycles.
 
-    An edge is the time the overdrive (gate less threshold) takes from 10 % to 90 % of its
-    high level, over 0.8: the ramp of the same slope from zero to the high level.
+    The high level is the median of the overdrive (gate less threshold) over its upper half. An
+    edge is the time the overdrive takes from 10 % to 90 % of the high level, over 0.8: the ramp
+    of the same slope from zero to the high level.
     """
     period = 1 / frequency
     start = time[-1] - cycles * period
@@ -153,7 +159,7 @@ def drive_figures(time, gate, frequency, threshold, cycles=10):
     if not 0.05 < duty < 0.95:
         raise BenchError(f"the switch conducts {100 * duty:.1f} % of the period")
     upper = overdrive > 0.5 * overdrive.max()
-    high = float(np.mean(overdrive[upper]))
+    high = float(np.median(overdrive[upper]))
 
     def crossings(level, rising):
         above = overdrive > level
@@ -188,6 +194,22 @@ def charge_table(time, voltage, current, step=CHARGE_STEP_V):
     if np.any(np.diff(charges) <= 0):
         raise BenchError("the drain charge does not rise with the drain voltage")
     return volts, charges
+
+
+def output_conductance(drain, current, vds, span=0.2):
+    """Slope of the drain current over +/- span about vds, from a line fit."""
+    fitted = np.abs(drain - vds) <= span
+    if np.count_nonzero(fitted) < 5:
+        raise BenchError(f"the output sweep has too few points near {vds:.3f} V")
+    slope = float(np.polyfit(drain[fitted], current[fitted], 1)[0])
+    if not slope >= 0:
+        raise BenchError(f"the switch's output conductance at {vds:.3f} V is negative ({slope:.3g} S)")
+    return slope
+
+
+def efficiency_error(model_pct, transistor_pct):
+    """Points between the model's drain efficiency and the transistor bench's, either side."""
+    return abs(model_pct - transistor_pct)
 
 
 def toml_list(values):
@@ -254,6 +276,7 @@ def main():
     gate_on, (drain_on,) = read_pairs(os.path.join(folder, "model_on.txt"), 1)
     gate_pa, (drain_pa,) = read_pairs(os.path.join(folder, "model_transfer.txt"), 1)
     ramp_time, (ramp_voltage, ramp_current) = read_pairs(os.path.join(folder, "model_charge.txt"), 2)
+    drain_out, (current_out,) = read_pairs(os.path.join(folder, "model_output.txt"), 1)
 
     # drive at the switch gate, in the transistor bench
     coarse = drive_figures(steady["time"], steady["gate"], COMPARE_HZ, float(np.mean(steady["vrep"])))
@@ -262,6 +285,7 @@ def main():
     off_current = float(np.interp(float(np.min(steady["gate"])), gate_pa, drain_pa))
     roff = min(vpa / max(off_current, 1e-15), 1e12)
     volts, charges = charge_table(ramp_time, ramp_voltage, ramp_current)
+    gds = output_conductance(drain_out, current_out, vpa)
 
     params_path = os.path.join(folder, "model_params.toml")
     write_params(params_path, {
@@ -273,12 +297,12 @@ def main():
                     "rload_ohm": element_value(os.path.join(ROOT, "benches/sw.sp"), "rload")},
         "band": {"fmin_hz": 0.8e9, "fmax_hz": 1.0e9, "points": 11, "compare_hz": COMPARE_HZ},
         "linear": {"frequency_hz": COMPARE_HZ, "bias_v": bias["bias_v"], "chain_gain_db": 20 * math.log10(printed["chain_gain_vv"]),
-                   "fit_span_v": 0.5, "target_dbm": 10.0, "gate_v": gate_pa, "drain_a": drain_pa},
+                   "fit_span_v": 0.5, "target_dbm": 10.0, "gds_s": gds, "gate_v": gate_pa, "drain_a": drain_pa},
     })
     model = run_model(params_path, folder)
 
     figures = {
-        "eff_error_pts": abs(model["model_eff_pct"] - transistor["eff_pct"]),
+        "eff_error_pts": efficiency_error(model["model_eff_pct"], transistor["eff_pct"]),
         "flat_db": model["flat_db"],
         "imd3_dbc": model["imd3_dbc"],
         "model_pout_dbm": model["model_pout_dbm"],
@@ -291,6 +315,7 @@ def main():
         "rise_ps": 1e12 * drive["rise_s"],
         "fall_ps": 1e12 * drive["fall_s"],
         "lin_bias_v": bias["bias_v"],
+        "lin_gds_ms": 1e3 * gds,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -16,6 +16,11 @@ vgate_pa gate_pa 0 0
 vdrain_pa drain_pa 0 {vpa}
 xtransfer 0 drv_low gate_pa 0 0 drain_pa lirem_switch
 
+* output conductance at the linear bias
+vgate_out gate_out 0 {bias_v}
+vdrain_out drain_out 0 {vpa}
+xoutput 0 drv_low gate_out 0 0 drain_out lirem_switch
+
 * drain charge, gate held at VSS: an 8 V ramp over 80 ns
 vramp drain_ramp 0 pwl(0 0 80n 8)
 xcharge 0 drv_low 0 0 0 drain_ramp lirem_switch
@@ -48,6 +53,9 @@ wrdata model_on.txt id_on
 dc vgate_pa 0 1.8 0.01
 let id_pa = -i(vdrain_pa)
 wrdata model_transfer.txt id_pa
+dc vdrain_out 0.5 2.5 0.01
+let id_out = -i(vdrain_out)
+wrdata model_output.txt id_out
 
 * drain charge: the ramp source's current
 tran 20p 80n

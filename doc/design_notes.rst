@@ -416,3 +416,57 @@ Drive pulse when EN falls
    alone, which the 1 um discharge device brings down over some 10 ns at slow_cold. HOLD is now
    the NAND of EN and the delayed EN, so it rises at once when EN falls and still waits for the
    delay when EN rises. The probe then gives 1.20 to 1.41 V at the four corners.
+
+Model
+-----
+
+Published design set at q = 1.412
+   The zero-resistance case at q = 1.412 gives K_P = 1.3632 in the solver (``python3 -m model
+   design``), against the published 1.365. The figure does not move with the number of samples
+   per segment (256 to 4096), its greatest value over q is 1.3633 at q = 1.414, and the same
+   solver gives the thesis' table 3.2 (m_on = 0.01, m_off = 1000) to every printed digit, so the
+   test on it allows 0.3%.
+
+Loaded-Q efficiency of the thesis' table 3.2
+   The thesis gives 91.94% for its fig. 3.3 at Q_0 = 2 from the table's design set. The network
+   solver gives 95.33%, and so does a time-stepping integration of the same four-state circuit
+   over 150 cycles (scipy's LSODA, in ``tests/test_model.py``). The solver is kept, and the
+   thesis figure stays in the tests as a listed miss.
+
+Bench script hid the model package
+   The first bench script was ``benches/model.py``. Any script that put ``benches/`` on its
+   path, such as a probe importing ``measure``, then imported it in place of the ``model``
+   package (``No module named 'model.params'``). It is now ``benches/model_bench.py``.
+
+Gate high level biased the edge times
+   The drive's high level was first the mean overdrive over the upper half of its swing. On a
+   trapezoid with a 100 ps rise (the bench's own test) that mean takes in the top of each edge
+   and gave 96 ps. The median of the same samples gives 100 ps, and the bench uses it.
+
+Deck default overrode the measured bias
+   ``benches/model_switch.sp`` keeps ``.param bias_v=0.85`` so that it runs by hand. The bench put
+   the measured bias (0.884 V at tt) above it, and ngspice kept the later line, so the linear
+   chain was solved at 0.85 V. The bench now drops a deck's own ``.param`` line for every value
+   that it sets.
+
+Model against the transistors at tt
+   The first model bench run (``signoff sim signoff/lirem.toml model --corner tt``) gave a model
+   drain efficiency of 51.2% against 49.2% from the transistor ``sw`` deck at 900 MHz, and
+   17.52 against 17.20 dBm. The drain waveforms agree within about 0.15 V over the cycle, with
+   a peak of 3.79 V in the model and 3.70 V in the transistors, except near turn-on, where the
+   transistors sit at 0.76 V and the model at 0.42 V. Under the planted shunt fault (eight MIM
+   units) the transistors gave 35.6% and the model 34.5%.
+
+Linear chain compresses before the output stage
+   The model drives the switch through the chain's small-signal gain, 7.2 V/V from the available
+   input voltage to the switch gate at tt (AC, and a -40 dBm transient of the chain alone). At
+   -20 dBm the same chain gives 4.45 V/V (probe, tt), and in the ``lin`` bench the gate swings
+   0.127 V, so the bench's 24.4 dB gain is the compressed one and the model's 28.4 dB at that
+   drive is not. The model's IMD3 at 10 dBm out, which needs about -22 dBm a tone, is therefore
+   the output stage's share only. The driver's distortion is left out and is not estimated.
+
+Output power flatness
+   The model puts the output power at 17.6 dBm near 880 MHz and 15.6 dBm at 1.0 GHz, so
+   ``model_flatness`` (a stretch row, 1 dB) reads about 2 dB. The series resonator with its
+   loaded Q of 2 and the L-match set the roll-off; 868 and 915 MHz sit within 0.3 dB of the
+   peak. The network was not retuned for the stretch row.

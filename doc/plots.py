@@ -25,7 +25,7 @@ from model.classe import ModelError  # noqa: E402
 MAX_BYTES = 200_000
 CYCLES = 3
 IMD3_LIMIT_DBC = -25
-LEVELS_DBM = np.arange(0, 14.01, 0.5)
+LEVELS_DBM = np.arange(0, 12.01, 0.5)
 
 
 class PlotError(Exception):
@@ -58,7 +58,7 @@ def netlist_kind(path):
     with open(path) as handle:
         extracted = any(re.match(r"\* \w+, extracted", line) for line in handle)
     print(f"plots: read {path}")
-    return "extracted" if extracted else "schematic"
+    return "transistor run, drawn blocks extracted" if extracted else "transistor run, schematic"
 
 
 def rising_crossing(time, values, level, where):
@@ -99,7 +99,7 @@ def waveforms(steady_path, model_params, vth, kind, output, sources):
     top.plot(ns, overlay, "--", color="C1", label="model")
     top.set_ylabel("Drain (V)")
     top.legend(loc="upper right", fontsize=8)
-    top.set_title(f"Drain and gate at tt, {frequency / 1e6:.0f} MHz: {kind} transistor run and model", fontsize=10)
+    top.set_title(f"Drain and gate at tt, {frequency / 1e6:.0f} MHz: {kind}, and model", fontsize=10)
     bottom.plot(ns, gate, color="C2")
     bottom.axhline(vth, color="gray", linewidth=0.8, linestyle=":")
     bottom.set_ylabel("Gate (V)")
@@ -116,13 +116,13 @@ def band(model_params, points, kind, output, sources):
     top.plot(mhz, [r["pout_dbm"] for r in results], color="C0", label="model")
     bottom.plot(mhz, [r["eff_pct"] for r in results], color="C0", label="model")
     for axes, key in ((top, "pout_dbm"), (bottom, "eff_pct")):
-        axes.plot([p[0] / 1e6 for p in points], [p[1][key] for p in points], "o", color="C3", label=f"{kind} transistor")
+        axes.plot([p[0] / 1e6 for p in points], [p[1][key] for p in points], "o", color="C3", label=kind)
         axes.grid(alpha=0.3)
     top.set_ylabel("Pout (dBm)")
     bottom.set_ylabel("Drain eff. (%)")
     bottom.set_xlabel("Frequency (MHz)")
     top.legend(loc="lower center", fontsize=8)
-    top.set_title(f"Switched mode over the band at tt: model and {kind} transistor runs", fontsize=10)
+    top.set_title("Switched mode over the band at tt: model and transistor runs", fontsize=10)
     save(figure, output, sources)
 
 

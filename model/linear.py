@@ -39,11 +39,14 @@ def tones(coefficients, amplitude):
 
 
 def load_factor(params, frequency):
-    """Load power per unit drain current amplitude squared over two, W/A^2, from an AC solve."""
+    """Load power per unit drain current amplitude squared over two, W/A^2, from an AC solve.
+
+    The switch's output conductance at the bias shunts the drain in place of its off-state one.
+    """
     vds = params["supply"]["vpa_v"]
     cshunt = charge_capacitance(params["shunt"]["charge"], vds)
     network = macro_network(params, cshunt)
-    return network.ac_power(frequency, "switch_drain", "rload", 1 / params["switch"]["roff_ohm"])
+    return network.ac_power(frequency, "switch_drain", "rload", params["linear"]["gds_s"])
 
 
 def imd3(params):

@@ -22,7 +22,7 @@ SCALARS = {
     "band": {"fmin_hz": (1e8, 1e10), "fmax_hz": (1e8, 1e10), "points": (2, 201), "compare_hz": (1e8, 1e10)},
     "linear": {
         "frequency_hz": (1e8, 1e10), "bias_v": (0.0, 5.0), "chain_gain_db": (-40.0, 80.0),
-        "fit_span_v": (0.05, 2.0), "target_dbm": (-30.0, 40.0),
+        "fit_span_v": (0.05, 2.0), "target_dbm": (-30.0, 40.0), "gds_s": (0.0, 10.0),
     },
 }
 TABLES = {

@@ -1,0 +1,285 @@
+Lirem power amplifier macro
+===========================
+
+Lirem is a dual-mode power-amplifier macro for 868 and 915 MHz sub-GHz transceivers on SKY130
+(sky130A). In switched mode a common-source nfet_g5v0d10v5 switch works into a Class-E load with a
+finite DC-feed inductance at q = 1.412, which needs no excess reactance in the series branch and
+puts the peak drain voltage near 3.65 times the supply. A tapered inverter chain drives the switch
+gate rail to rail through a MIM coupling capacitor, for constant-envelope FSK. In linear mode the
+last two driver stages close a resistive feedback loop, the gate sits at a replica-set Class-AB
+bias, and the same load serves OFDM. The macro delivers at least 16 dBm into 50 ohm from a 1.2 to
+1.4 V PA rail at every corner except the slow, hot one (see Known limits).
+
+Block diagram
+-------------
+
+::
+
+   RFIN --> lirem_predrv --> lirem_drv --> Cc --+--> lirem_switch -- DRAIN --> application network --> 50 ohm
+            (50 ohm term,    (last two          R_g  (nfet_g5v0d10v5,          (Ldc from VPA, series C0 + L,
+             two self-biased  stages, TG Rf      |    shunt MIM, replica)       shunt Cm; off-chip, Q = 20)
+             inverters)       in linear mode)    |
+   EN, MODE --> lirem_ref --> lirem_mirror ------+ VG: replica Vgs + shift (switched),
+                                                     replica Vgs (linear), 0 V (off)
+
+The reference is a beta multiplier with a start-up branch. The mirror distributes its current and
+sets the switch gate bias from a replica of the switch: near 0.9 V in switched mode, so that the
+coupled drive swings the gate from about 0 to 1.8 V, or a Class-AB bias in linear mode. The
+application network is not part of the macro and must be built from the values below.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Domain
+     - Function
+   * - RFIN
+     - VDRV
+     - RF input, 50 ohm on chip. 0 dBm available from 50 ohm in switched mode; the linear-mode figures are at -20 dBm
+   * - EN
+     - VDRV
+     - High turns on the reference, bias and driver and releases DRV after the release delay. Low turns everything off, holds DRV low and pulls VG to VSS
+   * - MODE
+     - VDRV
+     - Low selects switched mode (Class-E), high selects linear mode (Class-AB)
+   * - DRAIN
+     - up to 5.5 V
+     - Switch drain, to the application network
+   * - VDRV
+     - 1.62 to 1.98 V
+     - Predriver and driver supply
+   * - VBIAS
+     - 1.62 to 1.98 V
+     - Reference and bias supply, kept apart from VDRV so that its current can be measured
+   * - VSS
+     - ground
+     - Common ground and substrate
+
+Absolute maximum ratings
+------------------------
+
+These are the limits within which the macro was simulated. No stress beyond them was simulated,
+so treat them as ratings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - Note
+   * - DRAIN to VSS, peak
+     - 5.5 V
+     - Drain rating of the switch. Every bench holds the drain peak to it.
+   * - VPA
+     - 1.4 V
+     - The highest PA rail at which the drain peak stays within 5.5 V over bursts and EN edges
+   * - VDRV, VBIAS
+     - 1.98 V
+     - 1.8 V devices
+   * - EN, MODE
+     - VSS to VDRV
+     -
+   * - RF drive at RFIN
+     - 0 dBm available from 50 ohm
+     - Higher drive was not simulated
+   * - Temperature
+     - -40 to 85 C
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - PA rail VPA (through the application network)
+     - 1.2
+     - 1.3
+     - 1.4
+     - V
+   * - VDRV and VBIAS
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Carrier frequency
+     - 868
+     -
+     - 915
+     - MHz
+   * - RF drive, switched mode
+     -
+     - 0
+     -
+     - dBm
+
+The corners that every figure below is judged at are tt (1.8 V, VPA 1.3 V, 27 C), slow_hot (ss,
+1.62 V, VPA 1.2 V, 85 C), slow_cold (ss, 1.62 V, VPA 1.2 V, -40 C) and fast_cold (ff, 1.98 V,
+VPA 1.4 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+
+Application network
+-------------------
+
+The network (``ip/lirem_network.sp``) feeds DRAIN from VPA through the DC-feed inductor, passes
+the fundamental through a series resonator with a loaded Q of 2, and brings the 50 ohm load down
+to 12.5 ohm with an L-match whose inductance is folded into the series inductor. The drain then
+sees about 17 ohm, the match resistance plus about 4.5 ohm of element losses. Every inductor and
+capacitor is assumed to have Q = 20 at 870 MHz, modelled as the series resistance below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Between
+     - Value
+     - Series loss
+   * - DC feed, Ldc
+     - VPA and DRAIN
+     - 2.30 nH
+     - 0.63 ohm
+   * - Series capacitor, C0
+     - DRAIN and the series inductor
+     - 5.38 pF
+     - 1.70 ohm
+   * - Series inductor (resonator and match)
+     - C0 and RFOUT
+     - 10.18 nH
+     - 2.78 ohm
+   * - Match capacitor, Cm
+     - RFOUT and ground
+     - 6.34 pF
+     - 1.44 ohm
+   * - Load
+     - RFOUT and ground
+     - 50 ohm
+     -
+
+The switch's drain and source straps add 0.054 ohm at 27 C in series with DRAIN (``benches/strap.sp``,
+computed from the drawn geometry). The shunt capacitance of the Class-E stage is inside the macro:
+the switch's own drain capacitance and two 30 x 30 um MIM units.
+
+Electrical characteristics
+--------------------------
+
+.. characteristics: generated by doc/splice_results.py from build/signoff/lirem/spec/values.csv
+.. characteristics end
+
+Timing rules
+------------
+
+Raise EN before the RF burst starts and drop it after the burst ends. After EN rises the bias
+settles within about 2.5 us, and the driver holds DRV low for a fixed release delay, so RF that
+arrives earlier drives nothing. The release delay was 2.5 us at fast_cold, 3.4 us at tt, 4.0 us at
+slow_cold and 4.6 us at slow_hot (``enrise`` bench, clean-clone CI run of commit 675971f). For full
+output from the first cycle, start the burst at least 5 us after EN rises. A burst that starts
+50 ns after EN, or stops abruptly and restarts, keeps the drain within 5.5 V at VPA = 1.4 V (the
+``enrise`` and ``seq`` rows above).
+
+Change MODE only while EN is low. A MODE change with EN high and no RF lifts the gate bias by the
+coupled step of DRV and lets the DC-feed current grow.
+
+With EN high and no RF the switch gate rests at VG and the switch draws an idle current (22.8 mA
+from VPA at tt, ``sw`` bench). With EN low the macro draws leakage only, at most 10 uA in either
+mode (the off-state current above).
+
+Typical curves
+--------------
+
+The curves are made by ``doc/plots.py`` (``make plots``) from the runs of a ``signoff run
+signoff/lirem.toml``: the ``sw`` runs at tt and the ``model`` bench at tt. Each PNG names its
+input runs in its Software text field.
+
+.. figure:: img/lirem_waveforms.png
+
+   Drain and switch gate at tt, 915 MHz, over three cycles: transistor run (drawn blocks
+   extracted) and the model's drain voltage, aligned at the switch turn-on.
+
+.. figure:: img/lirem_band.png
+
+   Output power and drain efficiency from 0.8 to 1.0 GHz at tt: model, with the transistor runs
+   at 868, 900 and 915 MHz.
+
+.. figure:: img/lirem_linear.png
+
+   Linear mode at tt, two tones: power gain and IMD3 against total output power, from the model.
+   The model drives the switch through the chain's small-signal gain, but the transistor chain
+   compresses by about 4 dB at -20 dBm, so the gain reads high and the IMD3 is the output
+   stage's share only. The ``lin`` bench measures the transistor gain at -20 dBm.
+
+Model
+-----
+
+The Python model in ``model/`` solves the Class-E stage piecewise-linearly to its periodic steady
+state, following chapter 3 of the thesis "Design Study on the Switched and Linear Operation of
+Broadband CMOS Class-E Power Amplifiers" (R. Zhang, Delft University of Technology, 2010). It
+takes the switch's on-resistance at the coupled gate level, its drain charge, the drive's duty and
+edges and the application network, and it fits a sixth-order polynomial to the switch's drain
+current for the linear mode. The ``model`` bench makes those parameters from block simulations at
+tt, runs the model and compares its drain efficiency at 900 MHz with the transistor bench.
+
+To size a Class-E stage in the thesis' normalisation (V_DD = 1, R = 1, omega = 1), run, with the
+project's Python environment active::
+
+   python3 -m model design --q 1.412 --duty 0.5 --m-on 0.01 --m-off 1000 --q0 2
+
+It prints the design set (K_L, K_C, K_P, K_X), the drain efficiency, the peak drain voltage and
+the drain voltage and slope at turn-on, and with ``--q0`` the same for a finite loaded Q. To get
+the macro's figures from a parameter file that the model bench wrote, run
+``python3 -m model macro build/signoff/lirem/spec/model/tt/model_params.toml``.
+
+Layout
+------
+
+The switch stage, the last two driver stages and the bias mirror are drawn, each by a Magic
+script in ``layout/`` built with ``make layout``. The reference, the predriver and the application
+network are not drawn. Areas are from the clean-clone CI run of commit 675971f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+   * - lirem_switch
+     - 66 075 um2
+   * - lirem_drv
+     - 80 148 um2
+   * - lirem_mirror
+     - 52 615 um2
+
+.. figure:: img/lirem_switch.png
+
+   lirem_switch: the 280-finger switch row inside its tap ring, the coupling capacitor on the left
+   and the shunt MIM on the right.
+
+.. figure:: img/lirem_drv.png
+
+   lirem_drv: the last two driver stages with their feedback resistors and transmission gates.
+
+.. figure:: img/lirem_mirror.png
+
+   lirem_mirror: the common-centroid mirror pairs with their dummies.
+
+Known limits
+------------
+
+Output power and PAE fall short of the specification at the slow, hot corner. Output power there
+was 15.18 dBm at 915 MHz against 16 dBm, and PAE 24.5% against 28% (clean-clone CI run of commit
+675971f). Both stand in ``signoff/pending`` with three recorded attempts to meet them. The model
+puts the output power flatness from 0.8 to 1.0 GHz at about 2 dB, so the 868 and 915 MHz bands are
+served but the macro is not flat across the whole of 0.8 to 1.0 GHz. The model's linear-mode
+IMD3 leaves out the distortion of the driver chain, which compresses at the drive that 10 dBm of
+output needs, so the IMD3 of the macro is expected to be worse than the model's figure. No
+transistor two-tone run was made.

@@ -8,7 +8,8 @@ switch gate rail to rail through a MIM coupling capacitor for constant-envelope 
 mode the last two driver stages close a resistive feedback loop, the gate sits at a
 replica-set Class-AB bias, and the same load serves OFDM. The macro runs from a 1.2 to 1.4 V PA
 rail and a 1.62 to 1.98 V driver rail over -40 to 85 C, and delivers at least 16 dBm into
-50 ohm.
+50 ohm. The [datasheet](doc/datasheet.rst) is the user guide: pins, ratings, the application
+network, the electrical characteristics over the corners, timing rules and the main curves.
 
 ```
  RFIN ─► lirem_predrv ─► lirem_drv ─► Cc ─┬─► lirem_switch ── DRAIN ─► lirem_network ─► 50 ohm
@@ -93,6 +94,14 @@ Run everything that CI runs (the tests, then the layouts and their extracted net
 
 Both commands set up a Python environment in `.venv` from `requirements.txt` first.
 
+The Class-E model in `model/` (numpy and scipy) solves the output stage to its periodic steady
+state. With `.venv` active, `python3 -m model design` prints a design set in the normalisation
+V_DD = 1, R = 1, omega = 1 (`--help` lists q, duty, m_on, m_off, loaded Q and the switching
+voltage and slope), and `python3 -m model macro PARAMS` prints the macro's figures from a
+parameter file that the `model` bench writes. After a `signoff run`, `make plots` redraws the
+datasheet's curves and `python3 doc/splice_results.py --run "..."` copies the results into this
+README and the datasheet.
+
 ## CPU time
 
 The clean-clone CI run of commit 675971f (`bash .ci/run`, 8 cores) took 23 minutes 51 seconds,
@@ -126,5 +135,6 @@ run, from each run's deck and log, with up to eight runs side by side. They are 
 | `layout/` | One Magic script a drawn block, the strap resistance calculation, the finger merge of extracted netlists and the picture renderer |
 | `signoff/` | The macro's sign-off configuration, one for each drawn block, the specification's limits and the pending list |
 | `tune/` | The Class-E point sweep (`make tune`) and its last table |
-| `tests/` | Tests of the measurement, strap and merge scripts, their cases, and the planted faults |
-| `doc/` | Design review, design notes and the block pictures |
+| `model/` | The Class-E model and its command line |
+| `tests/` | Tests of the model, the measurement, strap and merge scripts, their cases, and the planted faults |
+| `doc/` | Datasheet, design review, design notes, the block pictures and curves, and their generators |
