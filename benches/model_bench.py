@@ -113,19 +113,6 @@ def run_ngspice(deck, folder, minutes):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)}
 
 
-def read_pairs(path, count):
-    """wrdata columns (x, y1, x, y2, ...) as x and the y columns."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: unreadable table ({error})") from None
-    if table.shape[1] != 2 * count or table.shape[0] < 8 or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: expected {count} finite columns of at least 8 rows")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
-
-
 def on_conductance(gate, drain, gate_high, vds=ON_VDS):
     """R_on at the coupled gate level and the gate voltage where the conductance extrapolates to zero.
 
@@ -273,10 +260,13 @@ def main():
     printed = run_ngspice(prepare("benches/model_switch.sp", folder, header, netlist, [("bias_v", bias["bias_v"])]), folder, 3)
     if "chain_gain_vv" not in printed:
         raise BenchError("model_switch.sp printed no chain gain")
-    gate_on, (drain_on,) = read_pairs(os.path.join(folder, "model_on.txt"), 1)
-    gate_pa, (drain_pa,) = read_pairs(os.path.join(folder, "model_transfer.txt"), 1)
-    ramp_time, (ramp_voltage, ramp_current) = read_pairs(os.path.join(folder, "model_charge.txt"), 2)
-    drain_out, (current_out,) = read_pairs(os.path.join(folder, "model_output.txt"), 1)
+    # wrdata's first column is the sweep or time, which read_columns calls time
+    swept = {name: measure.read_columns(os.path.join(folder, f"model_{name}.txt"), columns)
+             for name, columns in (("on", ["id"]), ("transfer", ["id"]), ("charge", ["v", "i"]), ("output", ["id"]))}
+    gate_on, drain_on = swept["on"]["time"], swept["on"]["id"]
+    gate_pa, drain_pa = swept["transfer"]["time"], swept["transfer"]["id"]
+    ramp_time, ramp_voltage, ramp_current = swept["charge"]["time"], swept["charge"]["v"], swept["charge"]["i"]
+    drain_out, current_out = swept["output"]["time"], swept["output"]["id"]
 
     # drive at the switch gate, in the transistor bench
     coarse = drive_figures(steady["time"], steady["gate"], COMPARE_HZ, float(np.mean(steady["vrep"])))

@@ -1,10 +1,7 @@
 """Class-E piecewise-linear periodic steady state
 
-Symbols and equations follow chapter 3 of the thesis "Design Study on the Switched and Linear
-Operation of Broadband CMOS Class-E Power Amplifiers" (R. Zhang, Delft University of Technology,
-2010). The switch is a resistance that steps between segments of the period; within a segment
-the circuit is linear and time-invariant, so each segment is solved exactly with a matrix
-exponential and the period is closed by solving for the state that repeats.
+Equations from chapter 3 of the thesis "Design Study on the Switched and Linear Operation of
+Broadband CMOS Class-E Power Amplifiers" (R. Zhang, Delft University of Technology, 2010).
 """
 
 import math

@@ -1,10 +1,4 @@
-"""Linear mode: polynomial drain current and two-tone intermodulation
-
-The switch's drain current against gate voltage is fitted with a sixth-order polynomial about
-the linear-mode bias, as in the thesis' chapters 4 and 5 (sections 4.3 and 5.1), and driven
-with two equal tones. The drain current's tones feed the application network, whose AC
-solution gives the power that reaches the load.
-"""
+"""Linear mode: polynomial drain current and two-tone IMD3"""
 
 import math
 
@@ -21,7 +15,12 @@ PRODUCTS = (8, 11)
 
 
 def fit(gate, drain, bias, span):
-    """Coefficients c_1..c_6 (A/V^n) of i_d - I_q about bias, and the quiescent current I_q."""
+    """Coefficients c_1..c_6 (A/V^n) of i_d - I_q about bias, and the quiescent current I_q.
+
+    The thesis' section 4.1 fits its I-V curves with sixth-order polynomials in V_ds (eq. 4.3,
+    fig. 4.2). In linear mode the gate swings about a fixed drain supply, so the polynomial here
+    is in the gate voltage, from the DC sweep at V_ds = VPA.
+    """
     inside = np.abs(gate - bias) <= span
     if np.count_nonzero(inside) < 2 * ORDER:
         raise ModelError(f"only {np.count_nonzero(inside)} sweep points within {span} V of the bias")

@@ -1,12 +1,4 @@
-"""Lirem macro: the Class-E solution on the application network
-
-The switch and drive figures come from block simulations at one corner (the model bench); the
-network is ip/lirem_network.sp with its series loss resistances. The switch conducts for a
-duty fraction of the period, its conductance ramps linearly over the measured gate edges, which
-is the drive-edge case of the thesis' chapter 4 (section 4.2) on the two-state solution of
-chapter 3, and the shunt is the linear capacitance that holds the drain's charge at the peak
-drain voltage.
-"""
+"""Lirem macro on its application network"""
 
 import math
 
@@ -66,7 +58,11 @@ def macro_network(params, cshunt):
 
 
 def switch_segments(frequency, switch, drive):
-    """Conductance steps over one period: ramp up, on, ramp down, off (chapter 4, section 4.2)."""
+    """Conductance steps over one period: ramp up, on, ramp down, off.
+
+    The ramps stand for the drive edges of the thesis' chapter 4 (section 4.2): the gate slews
+    through the triode region, where the conductance grows with the overdrive.
+    """
     period = 1 / frequency
     g_on, g_off = 1 / switch["ron_ohm"], 1 / switch["roff_ohm"]
     conducting = drive["duty"] * period

@@ -1,12 +1,4 @@
-"""Linear network with a stepped switch, solved segment by segment
-
-The loaded network of section 3.1.3 of the thesis (its fig. 3.3) and the project's own
-application network are both written as element lists. Each capacitor voltage and inductor
-current is a state. Within a segment the switch is a fixed conductance, so the state equations
-follow from one resistive solve per state (capacitors as voltage sources, inductors as current
-sources), the segment is exact through its matrix exponential, and the periodic state is the
-one that the monodromy of the whole period maps onto itself.
-"""
+"""Linear network with a stepped switch"""
 
 import math
 
@@ -49,6 +41,11 @@ class Network:
                 return e
         raise ModelError(f"no element {name}")
 
+    def _stamp(self, matrix, a, b, admittance):
+        for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            if x != GROUND and y != GROUND:
+                matrix[self.node[x], self.node[y]] += sign * admittance
+
     # resistive solve with the states as sources
     def _solve(self, g_switch):
         """Node voltages and source currents for each state set to one and for the DC sources."""
@@ -58,16 +55,11 @@ class Network:
         columns = self.count + 1
         rhs = np.zeros((size, columns))
 
-        def stamp_conductance(a, b, g):
-            for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-                if x != GROUND and y != GROUND:
-                    matrix[self.node[x], self.node[y]] += sign * g
-
         for kind, name, a, b, value in self.elements:
             if kind == "R":
-                stamp_conductance(a, b, 1.0 / value)
+                self._stamp(matrix, a, b, 1.0 / value)
             elif kind == "S":
-                stamp_conductance(a, b, g_switch)
+                self._stamp(matrix, a, b, g_switch)
         for index, (kind, name, a, b, value) in enumerate(self.sources):
             row = nodes + index
             for node, sign in ((a, 1.0), (b, -1.0)):
@@ -128,9 +120,7 @@ class Network:
                 y = 1j * omega * value
             else:
                 continue
-            for x, z, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-                if x != GROUND and z != GROUND:
-                    matrix[self.node[x], self.node[z]] += sign * y
+            self._stamp(matrix, a, b, y)
 
         # source terminals held at AC ground
         for kind, name, a, b, value in self.elements:
@@ -156,7 +146,11 @@ class Network:
 
 
 def periodic_state(network, segments):
-    """State at t = 0 that repeats after the segments (span, switch conductance)."""
+    """State at t = 0 that repeats after the segments (span, switch conductance).
+
+    Each segment is linear and time-invariant, so its matrix exponential is exact, and the
+    product over the period maps the start state onto itself.
+    """
     monodromy = np.eye(network.count + 1)
     for span, g in segments:
         monodromy = expm(network.matrix(g) * span) @ monodromy

@@ -58,6 +58,7 @@ def test_finite_feed_power():
     for name, value in case["expect"].items():
         assert result[name] == pytest.approx(value, rel=3e-3), name
     assert abs(result["K_X"]) < 0.01
+    assert result["resistive_check"] == pytest.approx(1.0, abs=1e-4)
 
 
 def test_finite_feed_switches_at_zero_voltage_and_slope():

@@ -1,6 +1,7 @@
 """Model bench measurement tests"""
 
 import math
+import subprocess
 import os
 import sys
 
@@ -111,18 +112,6 @@ def test_efficiency_error_either_side():
     assert model_bench.efficiency_error(49.0, 51.0) == pytest.approx(2.0)
 
 
-def test_read_pairs_refuses_a_garbled_table(tmp_path):
-    path = tmp_path / "table.txt"
-    path.write_text("0 1 0 2\n0.1 1.1 0.1 oops\n")
-    with pytest.raises(BenchError, match="unreadable"):
-        model_bench.read_pairs(str(path), 2)
-    path.write_text("\n".join(f"{k} {k} {k}" for k in range(10)))
-    with pytest.raises(BenchError, match="expected 2"):
-        model_bench.read_pairs(str(path), 2)
-    with pytest.raises(BenchError, match="no such file"):
-        model_bench.read_pairs(str(tmp_path / "absent.txt"), 1)
-
-
 def test_written_parameters_load(tmp_path):
     params = load(os.path.join(CASES, "model_params.toml"))
     sections = {}
@@ -163,3 +152,11 @@ def test_output_conductance_of_a_line():
         model_bench.output_conductance(drain, 0.011 - 0.005 * (drain - 1.3), 1.3)
     with pytest.raises(BenchError, match="too few points"):
         model_bench.output_conductance(drain, drain, 3.0)
+
+
+def test_bench_outside_signoff_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches/model_bench.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR is not set" in result.stderr
