@@ -55,6 +55,11 @@ CI time with the EN-rise bench
    at tt in that CI run on the unjoined extraction and now simulates the joined one, about 25 s.
    The clean-clone CI run of commit 675971f, with the drawn driver in the macro, took 23 minutes
    51 seconds; ``enrise`` still started last, at 12.7 minutes, and ended the run at 22.7.
+   The model bench and its shunt fault then took the run of commit 5def49a to 31 minutes
+   22 seconds, over the 30 minutes aimed for: the faults group alone took 246 s, since the fault
+   redraws and extracts the switch in a copy and reruns the ``model`` bench, whose ``sw`` deck is
+   most of its 3 minutes 46 seconds, and ``enrise`` started about 16 minutes in. This is not
+   fixed.
 
 Drain overstress after an abrupt RF stop
    ``signoff sim signoff/lirem.toml seq --corner tt`` gave a drain peak of 6.40 V (limit 5.5 V).

@@ -32,12 +32,12 @@ CHARACTERISTICS = [
     ("Peak drain voltage, burst 50 ns after EN", "VPA = 1.4 V", "enrise_vds_peak", "V", 2, TRANSISTOR),
     ("Load over switch on-resistance", "switched-mode gate level", "ron_ratio", "", 1, TRANSISTOR),
     ("Linear-mode power gain", "900 MHz, -20 dBm available", "lin_gain", "dB", 1, TRANSISTOR),
-    ("Linear-mode quiescent current, sigma over mean", "200 mismatch samples", "lin_iq_match", "", 3, TRANSISTOR),
-    ("Off-state current", "EN low, either MODE", "off_current", "uA", 2, TRANSISTOR),
+    ("Linear-mode quiescent current, sigma over mean", "200 mismatch samples, slow corners", "lin_iq_match", "", 3, TRANSISTOR),
+    ("Off-state current", "EN low, either MODE", "off_current", "uA", 3, TRANSISTOR),
     ("Reference settling to 1 %", "after a 10 us VBIAS ramp", "ref_settle", "us", 2, TRANSISTOR),
     ("Driver loop phase margin", "linear mode, least of four loops", "stab_pm", "deg", 0, TRANSISTOR),
     ("Drain efficiency", "900 MHz, tt", "model_drain_eff", "%", 1, MODEL),
-    ("Drain efficiency, model less transistors", "900 MHz, tt", "model_eff_agreement", "points", 2, MODEL),
+    ("Drain efficiency, model against transistors", "900 MHz, tt, difference", "model_eff_agreement", "points", 2, MODEL),
     ("Output power flatness", "0.8 to 1.0 GHz, tt", "model_flatness", "dB", 2, MODEL),
     ("Two-tone IMD3", "10 dBm total output, tt", "model_imd3", "dBc", 1, MODEL),
 ]
@@ -68,7 +68,9 @@ def read_values(path):
 def characteristics(values, run):
     """RST list-table: least, typical (tt) and greatest value of each row over its corners."""
     lines = [
-        f"Run: {run}. Transistor rows simulate the switch, driver and mirror extracted from their layouts",
+        f"Run: {run}.",
+        "",
+        "Transistor rows simulate the switch, driver and mirror extracted from their layouts",
         "(capacitance only, with the switch's strap resistance) and the reference and predriver as",
         "schematics, at every corner the row names. Model rows come from the model bench at tt.",
         "",
@@ -88,11 +90,14 @@ def characteristics(values, run):
         if not points:
             sys.exit(f"values.csv has no figure for {row}")
         every = [value for _, value in points]
+        # a row judged away from tt has no typical value
         typical = [value for where, value in points if where.split()[0] == "tt"]
-        if not typical:
-            sys.exit(f"values.csv has no tt figure for {row}")
-        low, high = min(typical), max(typical)
-        typ = f"{low:.{decimals}f}" if round(low, decimals) == round(high, decimals) else f"{low:.{decimals}f} to {high:.{decimals}f}"
+        typ = ""
+        if typical:
+            low, high = min(typical), max(typical)
+            typ = f"{low:.{decimals}f}"
+            if round(low, decimals) != round(high, decimals):
+                typ += f" to {high:.{decimals}f}"
         lines += [
             f"   * - {parameter}",
             f"     - {conditions}",
