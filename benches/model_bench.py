@@ -307,10 +307,7 @@ def main():
         "lin_bias_v": bias["bias_v"],
         "lin_gds_ms": 1e3 * gds,
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -136,9 +136,9 @@ class Network:
         across = (voltages[self.node[a]] if a != GROUND else 0) - (voltages[self.node[b]] if b != GROUND else 0)
         return abs(across) ** 2 / (2 * value)
 
-    def matrix(self, g_switch):
-        """Augmented state matrix of d[x, 1]/dt = M [x, 1]."""
-        voltage, current = self.probes(g_switch)
+    def state_matrix(self, probes):
+        """Augmented state matrix of d[x, 1]/dt = M [x, 1] from a segment's probe rows."""
+        voltage, current = probes
         augmented = np.zeros((self.count + 1, self.count + 1))
         for index, (kind, name, a, b, value) in enumerate(self.states):
             augmented[index] = (current[name] if kind == "C" else voltage[name]) / value
@@ -146,14 +146,14 @@ class Network:
 
 
 def periodic_state(network, segments):
-    """State at t = 0 that repeats after the segments (span, switch conductance).
+    """State at t = 0 that repeats after the segments (span, state matrix).
 
     Each segment is linear and time-invariant, so its matrix exponential is exact, and the
     product over the period maps the start state onto itself.
     """
     monodromy = np.eye(network.count + 1)
-    for span, g in segments:
-        monodromy = expm(network.matrix(g) * span) @ monodromy
+    for span, matrix in segments:
+        monodromy = expm(matrix * span) @ monodromy
     system = np.eye(network.count) - monodromy[:-1, :-1]
     if np.linalg.cond(system) > 1e13:
         raise ModelError("no unique periodic state (an undamped loop in the network)")
@@ -162,19 +162,20 @@ def periodic_state(network, segments):
 
 
 def steady_state(network, segments, samples=SAMPLES_PER_SEGMENT):
-    """Periodic waveforms: time, states and, per segment, its probe rows."""
-    state = periodic_state(network, segments)
-    times, states, probes = [], [], []
+    """Periodic waveforms over the segments (span, switch conductance): time, states and probe rows."""
+    probes = [network.probes(g) for _, g in segments]
+    matrices = [(span, network.state_matrix(rows)) for (span, _), rows in zip(segments, probes)]
+    state = periodic_state(network, matrices)
+    times, states = [], []
     offset = 0.0
-    for span, g in segments:
-        step = expm(network.matrix(g) * (span / samples))
+    for span, matrix in matrices:
+        step = expm(matrix * (span / samples))
         grid = np.empty((samples + 1, network.count + 1))
         grid[0] = state
         for index in range(samples):
             grid[index + 1] = step @ grid[index]
         times.append(offset + np.linspace(0.0, span, samples + 1))
         states.append(grid)
-        probes.append(network.probes(g))
         state = grid[-1]
         offset += span
     return Waveforms(times, states, probes, offset)
