@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: sw test pytest signoff layout extracted tune plots venv clean
+.PHONY: sw test pytest signoff layout extracted tune model-sweep plots venv clean
 
 # switched-mode bench at typical, 868 and 915 MHz
 sw: venv extracted
@@ -25,6 +25,14 @@ pytest: venv
 # Class-E point sweep, recorded in tune/results.md
 tune: venv extracted
 	python3 tune/sweep.py
+
+# model sweep of the network and switch stage from the model bench's parameter files, recorded in
+# tune/model_sweep.md; the files come from signoff sim signoff/lirem.toml model --corner C
+MODEL_PARAMS ?= $(foreach corner,slow_hot slow_cold tt fast_cold,build/p/params/model_params_$(corner).toml)
+MODEL_GRID ?= --qloaded 0.5,0.7,1,2 --rmatch 11,13,15 --ldc 2,2.45,2.9 --f0 850,900 --units 0,1,2,3 --width 7000,9100
+
+model-sweep: venv
+	python3 -m model sweep $(MODEL_PARAMS) $(MODEL_GRID) --table tune/model_sweep.md
 
 # datasheet curves from the last sign-off run
 plots: venv

@@ -61,6 +61,61 @@ def element_value(path, name):
     raise BenchError(f"{path}: no element {name}")
 
 
+def logical_lines(path):
+    """Lines of a SPICE file with continuation lines joined."""
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:].strip()
+            else:
+                lines.append(raw.strip())
+    return lines
+
+
+def subcircuit(path, name):
+    """Element lines of one subcircuit."""
+    inside, found = False, None
+    for line in logical_lines(path):
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", name]:
+            inside, found = True, []
+        elif inside and fields[:1] == [".ends"]:
+            return found
+        elif inside and fields and not line.startswith("*"):
+            found.append(line)
+    raise BenchError(f"{path}: no subcircuit {name}")
+
+
+def switch_stage(path):
+    """Switch width, Cc and shunt MIM units of lirem_switch, which must share one MIM unit size."""
+    instances = {}
+    for line in subcircuit(path, "lirem_switch"):
+        fields = line.split()
+        instances[fields[0].lower()] = assignments(line)
+    for name in ("xswitch", "xcc1", "xcshunt"):
+        if name not in instances:
+            raise BenchError(f"{path}: lirem_switch has no {name}")
+    switch, coupling, shunt = instances["xswitch"], instances["xcc1"], instances["xcshunt"]
+    if "w" not in switch or any(key not in part for part in (coupling, shunt) for key in ("w", "l", "m")):
+        raise BenchError(f"{path}: the switch needs w, and Cc and the shunt need w, l and m")
+    unit = {key: spice_number(coupling[key]) for key in ("w", "l")}
+    if unit != {key: spice_number(shunt[key]) for key in ("w", "l")}:
+        raise BenchError(f"{path}: Cc and the shunt are built from MIM units of different sizes")
+    return {"width_um": spice_number(switch["w"]), "cc_units": spice_number(coupling["m"]),
+            "units": spice_number(shunt["m"]), "unit_w_um": unit["w"], "unit_l_um": unit["l"]}
+
+
+def drain_wiring(path):
+    """Wiring capacitance from DRAIN to VSS in the netlist's lirem_switch: extracted capacitors, none on a schematic."""
+    total = 0.0
+    for line in subcircuit(path, "lirem_switch"):
+        fields = line.split()
+        if fields[0].lower().startswith("c") and len(fields) >= 4 and {fields[1].lower(), fields[2].lower()} == {"drain", "vss"}:
+            total += spice_number(fields[3])
+    return total
+
+
 def strap_resistance(path, temperature):
     with open(path) as handle:
         found = assignments(handle.read())
@@ -131,10 +186,10 @@ def on_conductance(gate, drain, gate_high, vds=ON_VDS):
 
 
 def drive_figures(time, gate, frequency, threshold, cycles=10):
-    """Conduction duty, gate high level and linear-ramp edge times over the last cycles.
+    """Conduction duty, gate levels and linear-ramp edge times over the last cycles.
 
-    The high level is the median of the overdrive (gate less threshold) over its upper half. An
-    edge is the time the overdrive takes from 10 % to 90 % of the high level, over 0.8: the ramp
+    The high level is the median of the overdrive (gate less threshold) over its upper half, the
+    low level the median of the gate below the middle of its swing. An edge is the time the overdrive takes from 10 % to 90 % of the high level, over 0.8: the ramp
     of the same slope from zero to the high level.
     """
     period = 1 / frequency
@@ -147,6 +202,8 @@ def drive_figures(time, gate, frequency, threshold, cycles=10):
         raise BenchError(f"the switch conducts {100 * duty:.1f} % of the period")
     upper = overdrive > 0.5 * overdrive.max()
     high = float(np.median(overdrive[upper]))
+    lower = samples < 0.5 * (samples.max() + samples.min())
+    gate_low = float(np.median(samples[lower]))
 
     def crossings(level, rising):
         above = overdrive > level
@@ -166,7 +223,7 @@ def drive_figures(time, gate, frequency, threshold, cycles=10):
         if len(spans) < cycles - 2:
             raise BenchError(f"only {len(spans)} gate {name[:4]} edges in {cycles} cycles")
         edges[name] = float(np.mean(spans)) / 0.8
-    return {"duty": duty, "gate_high_v": threshold + high, **edges}
+    return {"duty": duty, "gate_high_v": threshold + high, "gate_low_v": gate_low, "gate_mean_v": float(np.mean(samples)), **edges}
 
 
 def charge_table(time, voltage, current, step=CHARGE_STEP_V):
@@ -181,6 +238,21 @@ def charge_table(time, voltage, current, step=CHARGE_STEP_V):
     if np.any(np.diff(charges) <= 0):
         raise BenchError("the drain charge does not rise with the drain voltage")
     return volts, charges
+
+
+def swing_capacitance(time, voltage, current, low, high):
+    """Charge taken from low to high over the swing, from a ramp: the large-signal capacitance."""
+    if not 0 <= low < high <= voltage[-1]:
+        raise BenchError(f"the ramp to {voltage[-1]:.3g} V does not cover {low:.3g} to {high:.3g} V")
+    volts, charges = charge_table(time, voltage, current, step=0.01)
+    return float(np.interp(high, volts, charges) - np.interp(low, volts, charges)) / (high - low)
+
+
+def supply_powers(steady, frequency):
+    """VDRV and VBIAS power over the last window, and the VDRV source's mean voltage."""
+    _, last = measure.last_windows(steady["time"], frequency)
+    return {f"p{rail}_w": measure.supply_power(steady["time"], steady[f"{rail}_v"], steady[f"{rail}_i"], *last)
+            for rail in ("vdrv", "vbias")} | {"vdrv_v": measure.mean_over(steady["time"], steady["vdrv_v"], *last)}
 
 
 def output_conductance(drain, current, vds, span=0.2):
@@ -203,9 +275,10 @@ def toml_list(values):
     return "[" + ", ".join(f"{v:.9g}" for v in values) + "]"
 
 
-def write_params(path, sections):
+def write_params(path, corner, sections):
     with open(path, "w") as handle:
         handle.write("# Lirem model parameters, written by benches/model_bench.py from block simulations\n")
+        handle.write(f'corner = "{corner}"\n')
         for section, entries in sections.items():
             handle.write(f"\n[{section}]\n")
             for key, value in entries.items():
@@ -242,6 +315,7 @@ def main():
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     temperature = float(environment("SIGNOFF_TEMP"))
     vpa = float(environment("SIGNOFF_VPA"))
+    corner = environment("SIGNOFF_CORNER")
 
     # transistor switched-mode bench at the comparison frequency
     deck = prepare("benches/sw.sp", folder, header, netlist, [("fc", COMPARE_HZ)])
@@ -257,12 +331,15 @@ def main():
         raise BenchError(f"the linear-mode bias moves {bias['bias_v'] - bias['bias_early_v']:.4f} V in its last microsecond")
 
     # switch sweeps, drain charge and the linear chain's gain
-    printed = run_ngspice(prepare("benches/model_switch.sp", folder, header, netlist, [("bias_v", bias["bias_v"])]), folder, 3)
+    stage = switch_stage(os.path.join(ROOT, "ip/lirem_switch.sp"))
+    given = [("bias_v", bias["bias_v"]), ("unit_w", stage["unit_w_um"]), ("unit_l", stage["unit_l_um"])]
+    printed = run_ngspice(prepare("benches/model_switch.sp", folder, header, netlist, given), folder, 3)
     if "chain_gain_vv" not in printed:
         raise BenchError("model_switch.sp printed no chain gain")
     # wrdata's first column is the sweep or time, which read_columns calls time
     swept = {name: measure.read_columns(os.path.join(folder, f"model_{name}.txt"), columns)
-             for name, columns in (("on", ["id"]), ("transfer", ["id"]), ("charge", ["v", "i"]), ("output", ["id"]))}
+             for name, columns in (("on", ["id"]), ("transfer", ["id"]), ("charge", ["v", "i"]), ("output", ["id"]),
+                                   ("gate", ["v", "i", "unit_v", "unit_i"]))}
     gate_on, drain_on = swept["on"]["time"], swept["on"]["id"]
     gate_pa, drain_pa = swept["transfer"]["time"], swept["transfer"]["id"]
     ramp_time, ramp_voltage, ramp_current = swept["charge"]["time"], swept["charge"]["v"], swept["charge"]["i"]
@@ -277,15 +354,27 @@ def main():
     volts, charges = charge_table(ramp_time, ramp_voltage, ramp_current)
     gds = output_conductance(drain_out, current_out, vpa)
 
+    # switch stage: gate charge over the measured swing, MIM unit, drain wiring, supply powers
+    gate = swept["gate"]
+    cgate = swing_capacitance(gate["time"], gate["v"], gate["i"], drive["gate_low_v"], drive["gate_high_v"])
+    unit = swing_capacitance(gate["time"], gate["unit_v"], gate["unit_i"], 0.0, float(gate["unit_v"][-1]))
+    powers = supply_powers(steady, COMPARE_HZ)
+
     params_path = os.path.join(folder, "model_params.toml")
-    write_params(params_path, {
-        "supply": {"vpa_v": vpa, "rsupply_ohm": element_value(os.path.join(ROOT, "benches/sw.sp"), "rvpa")},
-        "switch": {"ron_ohm": ron, "roff_ohm": roff, "rstrap_ohm": strap_resistance(os.path.join(ROOT, "benches/strap.sp"), temperature)},
-        "drive": {"frequency_hz": COMPARE_HZ, "duty": drive["duty"], "rise_s": drive["rise_s"], "fall_s": drive["fall_s"]},
-        "shunt": {"voltage_v": volts, "charge_c": charges},
+    write_params(params_path, corner, {
+        "supply": {"vpa_v": vpa, "rsupply_ohm": element_value(os.path.join(ROOT, "benches/sw.sp"), "rvpa"),
+                   "vdrv_v": powers["vdrv_v"]},
+        "switch": {"ron_ohm": ron, "roff_ohm": roff, "rstrap_ohm": strap_resistance(os.path.join(ROOT, "benches/strap.sp"), temperature),
+                   "width_um": stage["width_um"], "threshold_v": threshold, "cgate_f": cgate},
+        "drive": {"frequency_hz": COMPARE_HZ, "duty": drive["duty"], "rise_s": drive["rise_s"], "fall_s": drive["fall_s"],
+                  "gate_low_v": drive["gate_low_v"], "gate_high_v": drive["gate_high_v"], "gate_mean_v": drive["gate_mean_v"],
+                  "cc_units": stage["cc_units"], "pdrv_w": powers["pvdrv_w"], "pbias_w": powers["pvbias_w"]},
+        "shunt": {"voltage_v": volts, "charge_c": charges, "units": stage["units"], "unit_f": unit,
+                  "wiring_f": drain_wiring(netlist)},
         "network": {**network_parameters(os.path.join(ROOT, "ip/lirem_network.sp")),
                     "rload_ohm": element_value(os.path.join(ROOT, "benches/sw.sp"), "rload")},
         "band": {"fmin_hz": 0.8e9, "fmax_hz": 1.0e9, "points": 11, "compare_hz": COMPARE_HZ},
+        "transistor": {"pout_dbm": transistor["pout_dbm"], "eff_pct": transistor["eff_pct"], "pae_pct": transistor["pae_pct"]},
         "linear": {"frequency_hz": COMPARE_HZ, "bias_v": bias["bias_v"], "chain_gain_db": 20 * math.log10(printed["chain_gain_vv"]),
                    "fit_span_v": 0.5, "target_dbm": 10.0, "gds_s": gds, "gate_v": gate_pa, "drain_a": drain_pa},
     })
@@ -306,6 +395,10 @@ def main():
         "fall_ps": 1e12 * drive["fall_s"],
         "lin_bias_v": bias["bias_v"],
         "lin_gds_ms": 1e3 * gds,
+        "cgate_pf": 1e12 * cgate,
+        "cgate_ff_per_um": 1e15 * cgate / stage["width_um"],
+        "mim_unit_pf": 1e12 * unit,
+        "pdrv_mw": 1e3 * powers["pvdrv_w"],
     }
     measure.print_figures(figures)
     return 0

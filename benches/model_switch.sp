@@ -6,6 +6,7 @@
 .include ip/lirem_network.sp
 .include benches/strap.sp
 .param bias_v=0.85
+.param unit_w=30 unit_l=30
 
 * on-conductance at 50 mV and transfer at VPA: gate through VG, DRV held low
 vdrv_low drv_low 0 0
@@ -24,6 +25,15 @@ xoutput 0 drv_low gate_out 0 0 drain_out lirem_switch
 * drain charge, gate held at VSS: an 8 V ramp over 80 ns
 vramp drain_ramp 0 pwl(0 0 80n 8)
 xcharge 0 drv_low 0 0 0 drain_ramp lirem_switch
+
+* gate charge with the drain at VSS, as at a Class-E switching instant: DRV and VG ramp together,
+* and the charge is read against the gate node itself, which lags the ramp through R_g
+vgate_ramp gate_ramp 0 pwl(0 0 80n 2)
+xgate 0 gate_ramp gate_ramp 0 0 0 lirem_switch
+
+* one MIM unit of the shunt and Cc
+vunit_ramp unit_ramp 0 pwl(0 0 80n 2)
+xunit unit_ramp 0 sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 
 * linear chain in linear mode, VG held at the linear bias through 1 kohm in place of the bias
 * blocks, because an AC operating point can leave a beta multiplier off
@@ -61,6 +71,9 @@ wrdata model_output.txt id_out
 tran 20p 80n
 let charge_i = -i(vramp)
 wrdata model_charge.txt v(drain_ramp) charge_i
+let gate_i = -i(vgate_ramp)
+let unit_i = -i(vunit_ramp)
+wrdata model_gate.txt v(xgate.gate) gate_i v(unit_ramp) unit_i
 
 * linear chain gain to the switch gate, from the 0.5 V available at RFIN
 op

@@ -434,9 +434,67 @@ Published design set at q = 1.412
 
 Loaded-Q efficiency of the thesis' table 3.2
    The thesis gives 91.94% for its fig. 3.3 at Q_0 = 2 from the table's design set. The network
-   solver gives 95.33%, and so does a time-stepping integration of the same four-state circuit
-   over 150 cycles (scipy's LSODA, in ``tests/test_model.py``). The solver is kept, and the
-   thesis figure stays in the tests as a listed miss.
+   solver first gave 95.33%, and so did a time-stepping integration of the same circuit over 150
+   cycles (scipy's LSODA, in ``tests/test_model.py``), because both counted all the power in the
+   load resistor as output. At Q_0 = 2 the series branch passes part of the drain's harmonics,
+   3.6% of the load power in this case, while the thesis counts output power at the fundamental
+   only (its section 2.1.1), as the ``sw`` bench does. The loaded solution and the macro model
+   now take the fundamental of the load voltage, which gives 91.94%, and the time-stepping test
+   counts the same way. The table's figure is an ordinary test again.
+
+Frequency response of the design network
+   ``python3 -m model design --m-on 0.005 --m-off 1000 --q0 Q --band 0.7:1.7:51`` drives the
+   network fixed at omega_0 over frequency, as in the thesis' section 3.2.3. The range with at
+   least 80% drain efficiency comes out as its table 3.5 gives it at Q_0 = 1, 2 and 5 (0.92 to
+   1.58, 0.82 to 1.46 and 0.86 to 1.30 omega_0), and the tests hold those edges. The drain peak
+   stays under 4 V_DD from 1.02, 0.94 and 0.90 omega_0, which is 0.02 to 0.06 omega_0 above the
+   table's figures.
+
+Gate capacitance of the switch
+   A wider switch loads the driver with more gate charge, and the model needs that charge per um
+   of width. A probe deck ramped the gate of the kit device as the switch has it (nfet_g5v0d10v5,
+   w = 7000, l = 0.5, 280 fingers, drain, source and body at VSS) from 0 to 1.8 V in 80 ns with the
+   ss models, high capacitors and 85 C, and integrated the source current. Over the gate's swing
+   at slow_hot, 0.31 to 1.56 V, it took 14.5 pC, so 11.6 pF or 1.66 fF/um. With the drain at
+   1.2 V the same swing takes 10.3 pF; the model uses the value at 0 V, since the drain of a
+   Class-E switch stands near 0 V while the gate moves. One 30 x 30 um MIM unit gave 2.04 pF there,
+   against about 1.82 pF typical.
+
+   The ``model`` bench now measures the same on the switch stage of the netlist it runs, at every
+   corner: DRV and VG ramped together, the charge read against the gate node, over the gate levels
+   of its own ``sw`` run. On the extracted stage at slow_hot that gives 12.50 pF over 0.40 to
+   1.54 V (1.79 fF/um), the gate and drain-to-gate wiring included. The bench also writes the MIM
+   unit, the netlist's drain wiring to VSS (2.46 pF extracted), the VDRV and VBIAS power of its
+   ``sw`` run (55.7 mW and 0.15 mW at slow_hot, 900 MHz) and that run's Pout, drain efficiency and
+   PAE into the parameter file.
+
+Loss resistance of the series resonator
+   The series resonator is sized for rmatch plus rloss, and its own Q = 20 losses grow with its
+   inductance, so rloss depends on the loaded Q. ``python3 -m model sweep`` therefore solves rloss
+   so that it equals the series branch's loss at f0 (the resonator, the folded-in match inductance
+   and the match capacitor) instead of sweeping it: 5.15 ohm at qloaded 2 and rmatch 12.5 ohm,
+   against the 4.5 ohm that ``ip/lirem_network.sp`` carries, 2.69 ohm at qloaded 0.7 and 2.37 ohm
+   at 0.5. A point chosen from the sweep must take its rloss column into the netlist with it.
+
+Switch width in the model
+   A wider switch first looked better in the model than on transistors, because the drive (duty,
+   edges and gate level) stayed that of the 7000 um run. ``python3 -m model sweep`` now rebuilds
+   the switch stage from the parameter file's own point. R_on scales as 1 / W at the gate high
+   level that the coupling ratio Cc / (Cc + C_gate) gives, the gate swinging about its mean, which
+   R_g holds at VG. The switch's own drain charge and the extracted drain wiring scale with W, and
+   each shunt MIM unit adds one unit. Cc takes whole units in proportion to W (43 at 9100 um), as
+   the transistor copy did. DRV's edges start where they did and lengthen with the gate-side load,
+   Cc in series with C_gate, which also moves the conduction duty where the ramp crosses the
+   threshold. The added load's charge over DRV's swing, drawn from VDRV, adds to the driver power
+   measured at the file's width, and the driver power scales with frequency. At the file's width
+   the stage comes back unchanged, which is the calibration point.
+
+   The 30% wider switch in the copy of ``sw`` (slow_hot, 915 MHz, VPA 1.2 V, see "Pout and PAE at
+   the slow corners") went from 15.37 to 15.18 dBm and from 26.6 to 25.2% PAE: -0.19 dB and -1.4
+   points. The model with the slow_hot parameter file of ``signoff sim signoff/lirem.toml model
+   --corner slow_hot`` on the landed network gives -0.14 dB and -1.26 points, within 0.1 dB and
+   1 point, so the width stays a sweep axis. The sweep prints this check with every run that has a
+   slow_hot file, and prints "width: step on transistors only" when it misses.
 
 Bench script hid the model package
    The first bench script was ``benches/model.py``. Any script that put ``benches/`` on its

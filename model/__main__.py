@@ -1,17 +1,30 @@
 """Lirem model command line"""
 
-import argparse
-import math
-import sys
+import os
 
-from model.classe import ModelError, solve_design
-from model.linear import imd3
-from model.macro import flatness_db, switched, sweep
-from model.loaded import loaded
-from model.params import ParamError, load
+# one BLAS thread: the matrices are small, and threads only make them slower
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import argparse  # noqa: E402
+import math  # noqa: E402
+import shlex  # noqa: E402
+import sys  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+from model.classe import ModelError, solve_design  # noqa: E402
+from model.linear import imd3  # noqa: E402
+from model.loaded import band, loaded  # noqa: E402
+from model.macro import flatness_db, switched, sweep  # noqa: E402
+from model.params import ParamError, load  # noqa: E402
+from model import sweep as grid_sweep  # noqa: E402
+from model.table import write_table  # noqa: E402
 
 
 def design(args):
+    if args.band is not None and not math.isfinite(args.q0):
+        raise ModelError("--band sweeps the loaded network, so it needs --q0")
     d = 2 * args.duty
     result = solve_design(args.q, d, args.m_on, args.m_off, args.alpha, args.k)
     print("Class-E design set, V_DD = 1, R = 1, omega = 1 (thesis section 3.1.2)")
@@ -31,6 +44,12 @@ def design(args):
         print(f"v_peak_loaded = {finite['v_peak']:.4g}")
         print(f"v_switch_loaded = {finite['v_switch']:.3g}")
         print(f"slope_switch_loaded = {finite['slope_switch']:.3g}")
+    if args.band is not None:
+        low, high, points = args.band
+        print(f"band of the network fixed at omega_0, Q_0 = {args.q0:g} (thesis section 3.2.3)")
+        print(f"{'w_ratio':>8} {'eta_pct':>8} {'K_P':>8} {'v_peak':>8}")
+        for row in band(result, args.q0, args.m_on, args.m_off, d, np.linspace(low, high, points)):
+            print(f"{row['w_ratio']:8.4f} {row['eta_pct']:8.3f} {row['K_P']:8.4f} {row['v_peak']:8.4f}")
 
 
 def macro(args):
@@ -58,6 +77,113 @@ def macro(args):
         print(f"{name} = {value:.6g}")
 
 
+def band_range(text):
+    """LOW:HIGH:POINTS, omega / omega_0 from LOW to HIGH in POINTS steps."""
+    fields = text.split(":")
+    if len(fields) != 3:
+        raise argparse.ArgumentTypeError(f"{text!r} is not LOW:HIGH:POINTS")
+    try:
+        low, high = float(fields[0]), float(fields[1])
+        points = int(fields[2])
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not LOW:HIGH:POINTS with numbers") from None
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+        raise argparse.ArgumentTypeError(f"{text!r}: LOW and HIGH must be positive with LOW below HIGH")
+    if points < 2:
+        raise argparse.ArgumentTypeError(f"{text!r}: POINTS must be 2 or more")
+    return low, high, points
+
+
+def number_list(text):
+    """Comma-separated finite numbers."""
+    values = []
+    for field in text.split(","):
+        try:
+            value = float(field)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{field!r} in {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise argparse.ArgumentTypeError(f"{field!r} in {text!r} is not finite")
+        values.append(value)
+    return values
+
+
+def count_list(text):
+    values = number_list(text)
+    if any(value != int(value) or value < 0 for value in values):
+        raise argparse.ArgumentTypeError(f"{text!r}: unit counts must be whole numbers, zero or more")
+    return [int(value) for value in values]
+
+
+def point_text(point):
+    return (f"{point['qloaded']:7.3g} {point['rmatch']:6.3g} {point['ldc']:6.3g} {point['f0']:6.4g} "
+            f"{point['units']:5d} {point['width']:7.5g}")
+
+
+SWEEP_HEADER = (f"{'corner':<10} {'qloaded':>7} {'rmatch':>6} {'ldc_nH':>6} {'f0_MHz':>6} {'units':>5} {'width':>7} "
+                f"{'rloss':>6} {'f_MHz':>6} {'pout_dBm':>8} {'eff_pct':>7} {'pae_pct':>7} {'ratio':>6} {'peak_v':>6} "
+                f"{'peak1v4':>7} {'von_v':>6}")
+
+
+def print_row(index, point, corner, frequency, found):
+    start = f"{corner:<10} {point_text(point)}"
+    if "error" in found:
+        print(f"{start} {'':>6} {frequency / 1e6:6.1f} unsolved: {found['error']}", flush=True)
+        return
+    print(f"{start} {found['rloss_ohm']:6.3f} {frequency / 1e6:6.1f} {found['pout_dbm']:8.3f} {found['eff_pct']:7.2f} "
+          f"{found['pae_pct']:7.2f} {found['ratio']:6.2f} {found['peak_v']:6.3f} {found['peak_1v4_v']:7.3f} "
+          f"{found['von_v']:6.3f}", flush=True)
+
+
+def macro_sweep(args, argv):
+    corners = {}
+    for path in args.params:
+        params = load(path)
+        if params["corner"] in corners:
+            raise ModelError(f"two parameter files for corner {params['corner']}")
+        corners[params["corner"]] = (path, params)
+    first = next(iter(corners.values()))[1]
+    axes = {axis: getattr(args, axis) or [grid_sweep.file_value(first, axis)] for axis in grid_sweep.AXES}
+    axes["units"] = [int(value) for value in axes["units"]]
+    points = grid_sweep.grid(axes)
+    frequencies = [1e6 * value for value in args.freq]
+    print(f"model sweep: {len(points)} points, corners {', '.join(corners)}, "
+          f"{', '.join(f'{f / 1e6:g}' for f in frequencies)} MHz", flush=True)
+    anchors = {corner: grid_sweep.anchor(params) for corner, (_, params) in corners.items()}
+    for found in anchors.values():
+        print(found["text"])
+    print(SWEEP_HEADER)
+    by_corner = {corner: params for corner, (_, params) in corners.items()}
+    results = grid_sweep.evaluate(by_corner, points, frequencies, print_row)
+
+    # summary
+    judged = [grid_sweep.verdict(results, index, by_corner, frequencies) for index in range(len(points))]
+    meeting = [index for index, (met, _) in enumerate(judged) if met]
+    if judged and judged[0][0] is None:
+        print(f"targets {judged[0][1]}")
+    else:
+        print(f"points meeting every target: {len(meeting)} of {len(points)}")
+    for index in grid_sweep.ranked(results, 5, by_corner, frequencies):
+        print(f"best by the worst slow-corner PAE: {point_text(points[index])} ({judged[index][1]})")
+    for corner in by_corner:
+        for frequency in frequencies:
+            for key in ("pout_dbm", "pae_pct"):
+                index = grid_sweep.best_at(results, corner, frequency, key)
+                if index is not None:
+                    value = results[(index, corner, frequency)][key]
+                    print(f"greatest {key} at {corner} {frequency / 1e6:g} MHz: {value:.2f} at {point_text(points[index])}")
+    check = None
+    if "slow_hot" in by_corner:
+        check = grid_sweep.width_check(by_corner["slow_hot"])
+        print(check["text"])
+    else:
+        print("width check not run: no slow_hot parameter file; width: step on transistors only")
+    if args.table:
+        command = "python3 -m model " + shlex.join(argv)
+        write_table(args.table, command, corners, points, frequencies, results, judged, check, anchors)
+        print(f"model sweep: wrote {args.table}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description="Lirem Class-E model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -69,11 +195,29 @@ def main(argv=None):
     one.add_argument("--q0", type=float, default=math.inf, help="loaded Q of the series branch")
     one.add_argument("--alpha", type=float, default=0.0, help="drain voltage at turn-on over V_DD")
     one.add_argument("--k", type=float, default=0.0, help="drain slope at turn-on over omega V_DD")
+    one.add_argument("--band", type=band_range, metavar="LOW:HIGH:POINTS",
+                     help="sweep the network fixed at omega_0 over omega / omega_0 (needs --q0)")
     two = commands.add_parser("macro", help="the macro's figures from a parameter file")
     two.add_argument("params")
+    three = commands.add_parser("sweep", help="macro figures over the network and switch stage, per corner")
+    three.add_argument("params", nargs="+", help="model-bench parameter files, one a corner")
+    three.add_argument("--qloaded", type=number_list, help="loaded Q of the series resonator")
+    three.add_argument("--rmatch", type=number_list, help="match resistance, ohm")
+    three.add_argument("--ldc", type=number_list, help="DC feed, nH")
+    three.add_argument("--f0", type=number_list, help="network centre frequency, MHz")
+    three.add_argument("--units", type=count_list, help="drain-shunt MIM units")
+    three.add_argument("--width", type=number_list, help="switch width, um")
+    three.add_argument("--freq", type=number_list, default=[868.0, 915.0], help="operating frequencies, MHz")
+    three.add_argument("--table", help="also write the Markdown table to this file")
+    argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
     try:
-        design(args) if args.command == "design" else macro(args)
+        if args.command == "design":
+            design(args)
+        elif args.command == "macro":
+            macro(args)
+        else:
+            macro_sweep(args, argv)
     except (ModelError, ParamError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -35,6 +35,32 @@ def network_values(network):
     }
 
 
+def series_impedance(values, frequency):
+    """Series branch from the drain into the L-match and load, Ldc left open as in the ron bench."""
+    omega = 2 * math.pi * frequency
+    match = 1 / (1 / values["rload"] + 1 / (values["rcmatch"] + 1 / (1j * omega * values["cmatch"])))
+    return (values["rcseries"] + 1 / (1j * omega * values["cseries"]) + values["rlseries"] + 1j * omega * values["lseries"]
+            + match)
+
+
+def settled_rloss(network, tolerance=1e-9):
+    """Loss resistance that the series resonator is sized for, equal to the losses it then has.
+
+    The resonator's own losses grow with its inductance, which grows with rloss, so the value is
+    a fixed point; it converges because 2 qloaded / qpass stays below 1.
+    """
+    if not 2 * network["qloaded"] < network["qpass"]:
+        raise ModelError(f"qloaded {network['qloaded']:g} needs qpass above {2 * network['qloaded']:g} for a settled rloss")
+    rloss = 0.0
+    for _ in range(200):
+        values = network_values({**network, "rloss_ohm": rloss})
+        settled = series_impedance(values, network["f0_hz"]).real - network["rmatch_ohm"]
+        if abs(settled - rloss) < tolerance:
+            return settled
+        rloss = settled
+    raise ModelError("the series resonator's loss resistance does not settle")
+
+
 def macro_network(params, cshunt):
     """Supply, DC feed, strap, switch with its shunt, series resonator, L-match and load."""
     values = network_values(params["network"])
@@ -108,7 +134,8 @@ def switched(params, frequency):
     else:
         raise ModelError(f"the shunt capacitance does not settle at {frequency:.4g} Hz")
 
-    pout = waves.power("rload")
+    # the fundamental in the load, as the sw bench measures it
+    pout = waves.fundamental_power("rload")
     pdc = -waves.power("vpa")
     if not (pout > 0 and pdc > 0):
         raise ModelError(f"no output power at {frequency:.4g} Hz")

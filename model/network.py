@@ -145,15 +145,15 @@ class Network:
         return augmented
 
 
-def periodic_state(network, segments):
-    """State at t = 0 that repeats after the segments (span, state matrix).
+def periodic_state(network, propagators):
+    """State at t = 0 that repeats after the segments' propagators, in order.
 
     Each segment is linear and time-invariant, so its matrix exponential is exact, and the
     product over the period maps the start state onto itself.
     """
     monodromy = np.eye(network.count + 1)
-    for span, matrix in segments:
-        monodromy = expm(matrix * span) @ monodromy
+    for propagator in propagators:
+        monodromy = propagator @ monodromy
     system = np.eye(network.count) - monodromy[:-1, :-1]
     if np.linalg.cond(system) > 1e13:
         raise ModelError("no unique periodic state (an undamped loop in the network)")
@@ -161,28 +161,37 @@ def periodic_state(network, segments):
     return np.append(start, 1.0)
 
 
+def trajectory(step, state, samples):
+    """The state after 0 to samples steps, doubling the run of known states with each matrix product."""
+    grid = state[np.newaxis, :]
+    power = step
+    while len(grid) <= samples:
+        grid = np.vstack([grid, grid @ power.T])
+        power = power @ power
+    return grid[:samples + 1]
+
+
 def steady_state(network, segments, samples=SAMPLES_PER_SEGMENT):
     """Periodic waveforms over the segments (span, switch conductance): time, states and probe rows."""
     probes = [network.probes(g) for _, g in segments]
-    matrices = [(span, network.state_matrix(rows)) for (span, _), rows in zip(segments, probes)]
-    state = periodic_state(network, matrices)
+    steps = [expm(network.state_matrix(rows) * (span / samples)) for (span, _), rows in zip(segments, probes)]
+
+    # a segment's propagator is its sample step to the power of the samples, which saves an expm
+    state = periodic_state(network, [np.linalg.matrix_power(step, samples) for step in steps])
     times, states = [], []
     offset = 0.0
-    for span, matrix in matrices:
-        step = expm(matrix * (span / samples))
-        grid = np.empty((samples + 1, network.count + 1))
-        grid[0] = state
-        for index in range(samples):
-            grid[index + 1] = step @ grid[index]
+    for (span, _), step in zip(segments, steps):
+        grid = trajectory(step, state, samples)
         times.append(offset + np.linspace(0.0, span, samples + 1))
         states.append(grid)
         state = grid[-1]
         offset += span
-    return Waveforms(times, states, probes, offset)
+    return Waveforms(network, times, states, probes, offset)
 
 
 class Waveforms:
-    def __init__(self, times, states, probes, period):
+    def __init__(self, network, times, states, probes, period):
+        self.network = network
         self.times, self.states, self.probes, self.period = times, states, probes, period
 
     def voltage(self, name):
@@ -197,6 +206,18 @@ class Waveforms:
     def power(self, name):
         """Mean power absorbed by an element (delivered, for a source, with a minus sign)."""
         return self.mean([v * i for v, i in zip(self.voltage(name), self.current(name))])
+
+    def fundamental(self, values):
+        """Complex amplitude of the component at the switching frequency, 1 / period."""
+        omega = 2 * math.pi / self.period
+        return 2 * self.mean([v * np.exp(-1j * omega * t) for t, v in zip(self.times, values)])
+
+    def fundamental_power(self, name):
+        """Power of the fundamental in a resistor, as the benches count output power."""
+        kind, _, _, _, value = self.network.element(name)
+        if kind != "R":
+            raise ModelError(f"{name} is no resistor, so it has no fundamental power")
+        return abs(self.fundamental(self.voltage(name))) ** 2 / (2 * value)
 
     def joined(self, values):
         return np.concatenate([t[:-1] for t in self.times]), np.concatenate([v[:-1] for v in values])

@@ -11,7 +11,7 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from model.classe import ModelError, solve_design
-from model.loaded import loaded
+from model.loaded import band, loaded
 from model.macro import flatness_db, switched, sweep
 from model.params import ParamError, load
 
@@ -201,13 +201,74 @@ def test_network_solver_matches_time_stepping():
                       dense_output=True, max_step=period / 2000)
     grid = np.linspace(150 * period, 151 * period, 20001)
     v, i_l, i_1, _ = final.sol(grid)
-    eta = np.trapezoid(i_1**2, grid) / np.trapezoid(i_l, grid)
-    print(f"Q_0 = 2: eta {100 * circuit['eta']:.3f} % solved, {100 * eta:.3f} % stepped")
+
+    # output at the fundamental of the load current, R = 1
+    fundamental = 2 * np.trapezoid(i_1 * np.exp(-1j * grid), grid) / period
+    eta = 0.5 * abs(fundamental) ** 2 / (np.trapezoid(i_l, grid) / period)
+    total = np.trapezoid(i_1**2, grid) / np.trapezoid(i_l, grid)
+    print(f"Q_0 = 2: eta {100 * circuit['eta']:.3f} % solved, {100 * eta:.3f} % stepped, "
+          f"{100 * total:.3f} % with the harmonics")
     assert circuit["eta"] == pytest.approx(eta, abs=1e-3)
+    assert circuit["P_load"] / circuit["P_out"] == pytest.approx(total / eta, abs=1e-3)
+    assert total - eta > 0.03
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the thesis' table 3.2 gives 91.94 % at Q_0 = 2; this solver and "
-                                       "the time-stepping test above both give 95.33 % for the circuit of its fig. 3.3")
 def test_table_3_2_loaded_efficiency():
     design = solve_design(1.412, 1.0, 0.01, 1000.0)
     assert loaded(design, 2.0, 0.01, 1000.0, 1.0)["eta"] == pytest.approx(0.9194, abs=2e-3)
+
+
+# the design network over frequency
+
+def test_band_at_the_design_frequency_is_the_loaded_solution():
+    design = solve_design(1.412, 1.0, 0.01, 1000.0)
+    circuit = loaded(design, 2.0, 0.01, 1000.0, 1.0)
+    rows = band(design, 2.0, 0.01, 1000.0, 1.0, np.linspace(0.8, 1.2, 5))
+    middle = rows[2]
+    assert middle["w_ratio"] == pytest.approx(1.0)
+    assert middle["eta_pct"] == pytest.approx(100 * circuit["eta"], abs=1e-9)
+    assert middle["K_P"] == pytest.approx(circuit["P_out"], rel=1e-12)
+    assert middle["v_peak"] == pytest.approx(circuit["v_peak"], rel=1e-12)
+    assert rows[0]["v_peak"] > middle["v_peak"] > rows[-1]["v_peak"]
+
+
+@pytest.mark.parametrize("q0, low, high", [(1.0, 0.92, 1.58), (2.0, 0.82, 1.46), (5.0, 0.86, 1.30)])
+def test_band_of_80_percent_matches_table_3_5(q0, low, high):
+    """The thesis' table 3.5: drain efficiency of at least 80 % from low to high omega_0, m_on = 0.005."""
+    design = solve_design(1.412, 1.0, 0.005, 1000.0)
+    edges = band(design, q0, 0.005, 1000.0, 1.0, [low - 0.02, low, high, high + 0.02])
+    print(f"Q_0 = {q0:g}: " + ", ".join(f"{row['w_ratio']:.2f} {row['eta_pct']:.1f} %" for row in edges))
+    assert [row["eta_pct"] >= 80 for row in edges] == [False, True, True, False]
+
+
+def test_design_band_prints_one_line_a_point():
+    result = subprocess.run([sys.executable, "-m", "model", "design", "--m-on", "0.01", "--m-off", "1000", "--q0", "2",
+                             "--band", "0.9:1.1:3"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    header = lines.index(next(line for line in lines if line.split() == ["w_ratio", "eta_pct", "K_P", "v_peak"]))
+    rows = [[float(field) for field in line.split()] for line in lines[header + 1:]]
+    assert [row[0] for row in rows] == [0.9, 1.0, 1.1]
+    assert rows[1][1] == pytest.approx(91.94, abs=0.01)
+
+
+@pytest.mark.parametrize("given, message", [
+    ("1.2:0.8:5", "LOW below HIGH"),
+    ("0.8:1.2:1", "POINTS must be 2 or more"),
+    ("0.8:1.2:x", "not LOW:HIGH:POINTS with numbers"),
+    ("0.8:1.2", "is not LOW:HIGH:POINTS"),
+    ("0:1.2:5", "must be positive"),
+])
+def test_design_band_refuses_a_bad_range(given, message):
+    result = subprocess.run([sys.executable, "-m", "model", "design", "--m-on", "0.01", "--q0", "2", "--band", given],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "w_ratio" not in result.stdout
+
+
+def test_design_band_needs_a_loaded_q():
+    result = subprocess.run([sys.executable, "-m", "model", "design", "--m-on", "0.01", "--band", "0.8:1.2:5"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "needs --q0" in result.stderr

@@ -80,6 +80,10 @@ def test_drive_figures_of_a_trapezoid():
     assert figures["rise_s"] == pytest.approx(100e-12, rel=0.03)
     assert figures["fall_s"] == pytest.approx(50e-12, rel=0.03)
     assert figures["gate_high_v"] == pytest.approx(1.7, abs=0.02)
+    assert figures["gate_low_v"] == pytest.approx(0.2, abs=0.01)
+    period = 1 / frequency
+    mean = 0.2 + 1.5 * (0.5 * 150e-12 + 400e-12 + 0.5 * 75e-12) / period
+    assert figures["gate_mean_v"] == pytest.approx(mean, abs=0.01)
     conducting = 100e-12 + 400e-12 + 50e-12
     assert figures["duty"] == pytest.approx(conducting * frequency, abs=0.01)
 
@@ -107,6 +111,61 @@ def test_charge_of_a_linear_capacitor():
         model_bench.charge_table(time, voltage[::-1], current)
 
 
+def test_swing_capacitance_of_a_linear_capacitor_and_a_step():
+    time = np.linspace(0.0, 80e-9, 4001)
+    voltage = 2.0 * time / 80e-9
+    current = np.full_like(time, 11e-12 * 2.0 / 80e-9)
+    assert model_bench.swing_capacitance(time, voltage, current, 0.3, 1.5) == pytest.approx(11e-12, rel=1e-3)
+
+    # 5 pF below 1 V and 15 pF above: the swing takes the charge-weighted mean
+    stepped = np.where(voltage < 1.0, 5e-12, 15e-12) * 2.0 / 80e-9
+    expected = (5e-12 * 0.5 + 15e-12 * 0.5) / 1.0
+    assert model_bench.swing_capacitance(time, voltage, stepped, 0.5, 1.5) == pytest.approx(expected, rel=0.01)
+    with pytest.raises(BenchError, match="does not cover"):
+        model_bench.swing_capacitance(time, voltage, current, 0.3, 2.5)
+
+
+def test_switch_stage_follows_the_netlist(tmp_path):
+    stage = model_bench.switch_stage(os.path.join(ROOT, "ip/lirem_switch.sp"))
+    assert stage == {"width_um": 7000, "cc_units": 33, "units": 2, "unit_w_um": 30, "unit_l_um": 30}
+    with open(os.path.join(ROOT, "ip/lirem_switch.sp")) as handle:
+        text = handle.read()
+    odd = tmp_path / "switch.sp"
+    odd.write_text(text.replace("xcshunt DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30",
+                                "xcshunt DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=30"))
+    with pytest.raises(BenchError, match="different sizes"):
+        model_bench.switch_stage(str(odd))
+    odd.write_text(text.replace("xcc1 ", "xcc2 "))
+    with pytest.raises(BenchError, match="no xcc1"):
+        model_bench.switch_stage(str(odd))
+
+
+def test_drain_wiring_sums_the_extracted_capacitors(tmp_path):
+    assert model_bench.drain_wiring(os.path.join(CASES, "merge_array.spice")) == pytest.approx(2.5e-12)
+    assert model_bench.drain_wiring(os.path.join(ROOT, "ip/lirem_switch.sp")) == 0.0
+    extra = tmp_path / "cells.spice"
+    with open(os.path.join(CASES, "merge_array.spice")) as handle:
+        text = handle.read()
+    extra.write_text(text.replace("Cw0 DRAIN VSS 2.5e-12\n", "Cw0 DRAIN VSS 2.5e-12\nCw1 VSS DRAIN 1.5f\nCw2 DRAIN gate 9p\n"))
+    assert model_bench.drain_wiring(str(extra)) == pytest.approx(2.5015e-12)
+    with pytest.raises(BenchError, match="no subcircuit lirem_switch"):
+        model_bench.drain_wiring(os.path.join(CASES, "network_without_params.sp"))
+
+
+def test_supply_powers_of_steady_rails():
+    frequency = 900e6
+    time = np.arange(0.0, 30 / frequency, 1e-12)
+    steady = {"time": time, "vdrv_v": np.full_like(time, 1.62), "vbias_v": np.full_like(time, 1.62),
+              "vdrv_i": -0.030 * (1 + np.sin(2 * np.pi * frequency * time)), "vbias_i": np.full_like(time, -60e-6)}
+    powers = model_bench.supply_powers(steady, frequency)
+    assert powers["pvdrv_w"] == pytest.approx(1.62 * 0.030, rel=1e-3)
+    assert powers["pvbias_w"] == pytest.approx(1.62 * 60e-6, rel=1e-6)
+    assert powers["vdrv_v"] == pytest.approx(1.62)
+    steady["vdrv_i"] = -steady["vdrv_i"]
+    with pytest.raises(model_bench.measure.MeasureError, match="swapped source"):
+        model_bench.supply_powers(steady, frequency)
+
+
 def test_efficiency_error_either_side():
     assert model_bench.efficiency_error(51.0, 49.0) == pytest.approx(2.0)
     assert model_bench.efficiency_error(49.0, 51.0) == pytest.approx(2.0)
@@ -114,7 +173,7 @@ def test_efficiency_error_either_side():
 
 def test_written_parameters_load(tmp_path):
     params = load(os.path.join(CASES, "model_params.toml"))
-    sections = {}
+    sections = {"corner": params.pop("corner")}
     for section, entries in params.items():
         sections[section] = {}
         for key, value in entries.items():
@@ -123,10 +182,13 @@ def test_written_parameters_load(tmp_path):
                 sections[section][names[0]], sections[section][names[1]] = value
             else:
                 sections[section][key] = value
+    corner = sections.pop("corner")
     path = str(tmp_path / "written.toml")
-    model_bench.write_params(path, sections)
+    model_bench.write_params(path, corner, sections)
     again = load(path)
+    assert again["corner"] == "tt"
     assert again["switch"]["ron_ohm"] == params["switch"]["ron_ohm"]
+    assert again["drive"]["pdrv_w"] == params["drive"]["pdrv_w"]
     assert np.allclose(again["linear"]["drain"][1], params["linear"]["drain"][1])
     assert not math.isnan(again["band"]["points"])
 

@@ -1,24 +1,38 @@
 # Lirem model parameters near those of the model bench at tt, rounded; the transfer table is a
 # smooth square law with a subthreshold tail, not a simulation
+corner = "tt"
 
 [supply]
 vpa_v = 1.3
 rsupply_ohm = 0.05
+vdrv_v = 1.8
 
 [switch]
 ron_ohm = 0.5
 roff_ohm = 1.0e7
 rstrap_ohm = 0.054
+width_um = 7000.0
+threshold_v = 0.75
+cgate_f = 11.0e-12
 
 [drive]
 frequency_hz = 9.0e8
 duty = 0.5
 rise_s = 60e-12
 fall_s = 90e-12
+gate_low_v = 0.3
+gate_high_v = 1.6
+gate_mean_v = 0.95
+cc_units = 33
+pdrv_w = 0.085
+pbias_w = 1.1e-4
 
 [shunt]
 voltage_v = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
 charge_c = [0.0, 12e-12, 22e-12, 31e-12, 40e-12, 49e-12, 58e-12, 67e-12]
+units = 2
+unit_f = 1.82e-12
+wiring_f = 2.46e-12
 
 [network]
 f0_hz = 8.7e8
@@ -34,6 +48,11 @@ fmin_hz = 8.0e8
 fmax_hz = 1.0e9
 points = 5
 compare_hz = 9.0e8
+
+[transistor]
+pout_dbm = 17.2
+eff_pct = 49.2
+pae_pct = 28.0
 
 [linear]
 frequency_hz = 9.0e8
