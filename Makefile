@@ -29,7 +29,7 @@ tune: venv extracted
 # model sweep of the network and switch stage from the model bench's parameter files, recorded in
 # tune/model_sweep.md; the files come from signoff sim signoff/lirem.toml model --corner C
 MODEL_PARAMS ?= $(foreach corner,slow_hot slow_cold tt fast_cold,build/p/params/model_params_$(corner).toml)
-MODEL_GRID ?= --qloaded 0.5,0.7,1,2 --rmatch 11,13,15 --ldc 2,2.45,2.9 --f0 850,900 --units 0,1,2,3 --width 7000,9100
+MODEL_GRID ?= --qloaded 0.5,0.7,1,2 --rmatch 11,13,15 --ldc 2,2.45,2.9 --f0 850,870,900 --units 0,1,2,3 --width 7000,9100
 
 model-sweep: venv
 	python3 -m model sweep $(MODEL_PARAMS) $(MODEL_GRID) --table tune/model_sweep.md

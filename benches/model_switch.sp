@@ -56,6 +56,15 @@ rload rfout 0 50
 .control
 set num_threads=1
 
+* keep the linear chain unpowered until its own analysis. Powered, it made every DC point need
+* source stepping at fast_cold (9.5 s against 0.5 s for 19 points).
+let vdrv_on = @vvdrv[dc]
+let en_on = @ven[dc]
+let mode_on = @vmode[dc]
+alter vvdrv dc = 0
+alter ven dc = 0
+alter vmode dc = 0
+
 * conductance and transfer sweeps
 dc vgate_on 0 1.8 0.01
 let id_on = -i(vdrain_on)
@@ -76,6 +85,9 @@ let unit_i = -i(vunit_ramp)
 wrdata model_gate.txt v(xgate.gate) gate_i v(unit_ramp) unit_i
 
 * linear chain gain to the switch gate, from the 0.5 V available at RFIN
+alter vvdrv dc = $&vdrv_on
+alter ven dc = $&en_on
+alter vmode dc = $&mode_on
 op
 ac lin 1 900meg 900meg
 let gain = mag(v(xchain.gate)) / 0.5

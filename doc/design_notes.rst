@@ -195,6 +195,10 @@ Pout and PAE at the slow corners
    row there, 15.18 dBm at slow_hot 915 MHz, and a PAE of 24.47% at slow_hot and 26.4% at tt
    (915 MHz), below the schematic driver's because of the drawn wiring.
 
+   The network and switch width are now chosen with the model first (Model, "Model sweep of the
+   network and switch stage"), which points to a lower loaded Q and DC feed; no such point has
+   been run on transistors yet.
+
 Bias blocks
 -----------
 
@@ -495,6 +499,39 @@ Switch width in the model
    --corner slow_hot`` on the landed network gives -0.14 dB and -1.26 points, within 0.1 dB and
    1 point, so the width stays a sweep axis. The sweep prints this check with every run that has a
    slow_hot file, and prints "width: step on transistors only" when it misses.
+
+Switch sweeps stalled at fast_cold
+   ``signoff sim signoff/lirem.toml model --corner fast_cold`` stopped at the 3 minute limit of
+   ``benches/model_switch.sp``. Every point of its DC sweeps failed gmin stepping and needed source
+   stepping, about 1.5 minutes a sweep. The cause was the linear chain in the same deck, powered and
+   in linear mode, which does not converge from one sweep point to the next at that corner: with
+   the chain unpowered, 19 points took 0.5 s instead of 9.5 s. The deck now holds VDRV, EN and MODE
+   at 0 V until the chain's own operating point and AC run. It takes 7 s at fast_cold, and at
+   slow_hot the sweeps, ramps and chain gain come out unchanged.
+
+Model sweep of the network and switch stage
+   ``make model-sweep`` runs ``python3 -m model sweep`` over qloaded 0.5 to 2, rmatch 11 to 15 ohm,
+   ldc 2.0 to 2.9 nH, f0 850 to 900 MHz, zero to three shunt units and 7000 or 9100 um (864 points,
+   3 minutes on one core) and writes ``tune/model_sweep.md``. The recorded table comes from parameter
+   files of ``signoff sim signoff/lirem.toml model --corner C`` at the four corners, on the extracted
+   core. Its figures are the model's, and the model reads high. At each file's own point (900 MHz)
+   it gives more than the transistor ``sw`` run of the same bench: 0.69 dB and 3.1 points of PAE at
+   slow_hot, 0.48 dB and 2.5 points at slow_cold, 0.31 dB and 1.5 points at tt, 0.18 dB and
+   0.9 points at fast_cold. It also overstates the gain of a lower loaded Q: recorded single
+   ``sw`` runs at slow_hot 915 MHz, with only qloaded changed from 2 to 0.7 and 0.5, gained 0.79 and
+   0.88 dB and 3.9 and 4.4 points of PAE, where the model on the same networks gains 0.97 and
+   1.12 dB and 5.1 and 5.9 points. The table therefore judges each point twice, on the model's
+   figures and with each corner's Pout and PAE lowered by that corner's gap.
+
+   313 of the 864 points meet every target on the model's figures and 49 after the gap, 43 of
+   those at 9100 um. The best by its worst slow-corner PAE is qloaded 0.5, rmatch 13 ohm,
+   ldc 2.0 nH, f0 870 MHz, one shunt unit and 9100 um: 17.73 dBm, 34.2% PAE and R / (R_on + strap)
+   of 18.4 at slow_hot 915 MHz, and a steady drain peak of 4.87 V at fast_cold with 1.4 V (model).
+   At 7000 um six points pass after the gap, all at qloaded 0.5 or 0.7, rmatch 13 or 15 ohm and one
+   or two units, five of them at ldc 2.0 nH: 17.0 to 17.2 dBm, 33.2 to 34.0% and a ratio of 14.7
+   to 16.7 at slow_hot 915 MHz. All 49 are at qloaded 0.5 or 0.7 and 46 at ldc 2.0 or 2.45 nH, so
+   the best lie at the grid's low edge of the DC feed, and none has been run on transistors.
+   ``make tune``, with its stop-and-restart probe, must confirm a point before the network changes.
 
 Bench script hid the model package
    The first bench script was ``benches/model.py``. Any script that put ``benches/`` on its

@@ -108,6 +108,13 @@ def number_list(text):
     return values
 
 
+def positive_list(text):
+    values = number_list(text)
+    if any(value <= 0 for value in values):
+        raise argparse.ArgumentTypeError(f"{text!r}: every value must be positive")
+    return values
+
+
 def count_list(text):
     values = number_list(text)
     if any(value != int(value) or value < 0 for value in values):
@@ -156,15 +163,18 @@ def macro_sweep(args, argv):
     by_corner = {corner: params for corner, (_, params) in corners.items()}
     results = grid_sweep.evaluate(by_corner, points, frequencies, print_row)
 
-    # summary
+    # summary, on the model's figures and on them less each corner's gap to the transistors
+    offsets = grid_sweep.gaps(anchors)
     judged = [grid_sweep.verdict(results, index, by_corner, frequencies) for index in range(len(points))]
-    meeting = [index for index, (met, _) in enumerate(judged) if met]
+    adjusted = [grid_sweep.verdict(results, index, by_corner, frequencies, offsets) for index in range(len(points))]
     if judged and judged[0][0] is None:
         print(f"targets {judged[0][1]}")
     else:
-        print(f"points meeting every target: {len(meeting)} of {len(points)}")
-    for index in grid_sweep.ranked(results, 5, by_corner, frequencies):
-        print(f"best by the worst slow-corner PAE: {point_text(points[index])} ({judged[index][1]})")
+        print(f"points meeting every target: {sum(bool(met) for met, _ in judged)} of {len(points)}, "
+              f"{sum(bool(met) for met, _ in adjusted)} less each corner's gap to the transistors")
+    for index in grid_sweep.ranked(results, 5, offsets):
+        print(f"best by the worst slow-corner PAE less the gap: {point_text(points[index])} "
+              f"(model: {judged[index][1]}; less the gap: {adjusted[index][1]})")
     for corner in by_corner:
         for frequency in frequencies:
             for key in ("pout_dbm", "pae_pct"):
@@ -180,7 +190,7 @@ def macro_sweep(args, argv):
         print("width check not run: no slow_hot parameter file; width: step on transistors only")
     if args.table:
         command = "python3 -m model " + shlex.join(argv)
-        write_table(args.table, command, corners, points, frequencies, results, judged, check, anchors)
+        write_table(args.table, command, corners, points, frequencies, results, (judged, adjusted), check, anchors)
         print(f"model sweep: wrote {args.table}")
 
 
@@ -201,13 +211,13 @@ def main(argv=None):
     two.add_argument("params")
     three = commands.add_parser("sweep", help="macro figures over the network and switch stage, per corner")
     three.add_argument("params", nargs="+", help="model-bench parameter files, one a corner")
-    three.add_argument("--qloaded", type=number_list, help="loaded Q of the series resonator")
-    three.add_argument("--rmatch", type=number_list, help="match resistance, ohm")
-    three.add_argument("--ldc", type=number_list, help="DC feed, nH")
-    three.add_argument("--f0", type=number_list, help="network centre frequency, MHz")
+    three.add_argument("--qloaded", type=positive_list, help="loaded Q of the series resonator")
+    three.add_argument("--rmatch", type=positive_list, help="match resistance, ohm")
+    three.add_argument("--ldc", type=positive_list, help="DC feed, nH")
+    three.add_argument("--f0", type=positive_list, help="network centre frequency, MHz")
     three.add_argument("--units", type=count_list, help="drain-shunt MIM units")
-    three.add_argument("--width", type=number_list, help="switch width, um")
-    three.add_argument("--freq", type=number_list, default=[868.0, 915.0], help="operating frequencies, MHz")
+    three.add_argument("--width", type=positive_list, help="switch width, um")
+    three.add_argument("--freq", type=positive_list, default=[868.0, 915.0], help="operating frequencies, MHz")
     three.add_argument("--table", help="also write the Markdown table to this file")
     argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)

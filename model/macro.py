@@ -15,6 +15,8 @@ def network_values(network):
     """Element values of lirem_network for its parameters (the .param lines of the subcircuit)."""
     w0 = 2 * math.pi * network["f0_hz"]
     rmatch, qpass = network["rmatch_ohm"], network["qpass"]
+    if not 0 < rmatch < network["rload_ohm"]:
+        raise ModelError(f"an L-match cannot bring {network['rload_ohm']:g} ohm down to {rmatch:g} ohm")
     qmatch = math.sqrt(network["rload_ohm"] / rmatch - 1)
     cm = qmatch / (w0 * network["rload_ohm"])
     lmatch = qmatch * rmatch / w0

@@ -108,20 +108,32 @@ def worst(values, pick):
     return pick(values)
 
 
-def verdict(results, index, corners, frequencies):
-    """True when the point meets every target, False when it misses one, None when it cannot be judged."""
+def shifted(entry, corner, key, offsets):
+    """A figure less the corner's model-against-transistor gap; None for an unsolved point."""
+    value = entry.get(key)
+    if value is None or offsets is None:
+        return value
+    return value - offsets.get(corner, {}).get(key, 0.0)
+
+
+def gaps(anchors):
+    """Per corner, how far the model's Pout and PAE read above the transistors at the file's point."""
+    return {corner: {"pout_dbm": found["pout_db"], "pae_pct": found["pae_pts"]} for corner, found in anchors.items()}
+
+
+def verdict(results, index, corners, frequencies, offsets=None):
+    """True when the point meets every target, False when it misses one, None when it cannot be judged.
+
+    With offsets, each corner's Pout and PAE are first lowered by that corner's gap.
+    """
     missing = [corner for corner in SLOW_CORNERS + (PEAK_CORNER,) if corner not in corners]
     missing += [f"{f / 1e6:g} MHz" for f in TARGET_FREQUENCIES if f not in frequencies]
     if missing:
         return None, "not judged: no " + ", ".join(missing)
 
     def values(corner_list, key):
-        found = []
-        for corner in corner_list:
-            for frequency in TARGET_FREQUENCIES:
-                entry = results[(index, corner, frequency)]
-                found.append(entry.get(key))
-        return found
+        return [shifted(results[(index, corner, frequency)], corner, key, offsets)
+                for corner in corner_list for frequency in TARGET_FREQUENCIES]
 
     misses = []
     for key in ("pout_dbm", "pae_pct", "ratio"):
@@ -134,12 +146,12 @@ def verdict(results, index, corners, frequencies):
     return not misses, "misses " + ", ".join(misses) if misses else "meets"
 
 
-def ranked(results, count, corners, frequencies, key="pae_pct"):
+def ranked(results, count, offsets=None, key="pae_pct"):
     """Point indices by their worst slow-corner key at the target frequencies, best first."""
     scores = {}
     for (index, corner, frequency), entry in results.items():
         if corner in SLOW_CORNERS and frequency in TARGET_FREQUENCIES:
-            value = entry.get(key)
+            value = shifted(entry, corner, key, offsets)
             known = scores.get(index, math.inf)
             scores[index] = -math.inf if value is None else min(known, value)
     return sorted(scores, key=lambda index: scores[index], reverse=True)[:count]
