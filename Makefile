@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: sw test pytest signoff layout extracted tune plots venv clean
+.PHONY: sw test pytest signoff layout extracted tune crossings plots venv clean
 
 # switched-mode bench at typical, 868 and 915 MHz
 sw: venv extracted
@@ -25,6 +25,10 @@ pytest: venv
 # Class-E point sweep, recorded in tune/results.md
 tune: venv extracted
 	python3 tune/sweep.py
+
+# each block's shortest bench at the crossing corners, one core, recorded in tune/crossings.md
+crossings: venv extracted
+	python3 tune/crossings.py
 
 # datasheet curves from the last sign-off run
 plots: venv

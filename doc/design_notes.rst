@@ -475,3 +475,115 @@ Output power flatness
    ``model_flatness`` (a stretch row, 1 dB) reads about 2 dB. The series resonator with its
    loaded Q of 2 and the L-match set the roll-off; 868 and 915 MHz sit within 0.3 dB of the
    peak. The network was not retuned for the stretch row.
+
+Crossing corners
+----------------
+
+The locked corners pair slow transistors with high resistors and capacitors and fast ones with
+low, and never put fast transistors at 85 C. ``make crossings`` runs each block's shortest bench
+once at four crossings that the specification's ranges allow and writes ``tune/crossings.md``
+with every figure, the row that judges it and signoff's verdict. It is not part of CI and takes
+21 to 22 minutes on one core. The figures below are those of the present design, from the run
+recorded in ``tune/crossings.md``. The final design will be rerun before the corners are closed.
+
+The script writes scratch configurations under ``build/crossings`` that include the committed
+ones and add the cases as ``[[corner]]`` entries, checks them with ``signoff validate``, and runs
+``signoff sim CONFIG BENCH --corner CASE -j 1``. ``sw`` runs at 915 MHz on the case's own PA
+rail (``--at fc=915e6 --at vpa=...``), so ``sw_vds_peak``, which is set at 1.4 V, is judged at
+fast_cold_high_rc only, and the rows set at tt alone are shown but not judged. The switch stage,
+the driver and the mirror come from their extracted layouts and the reference and predriver from
+their schematics.
+
+=================  ===========  ========  =======  ===========  ========================
+Case               Transistors  VDRV (V)  VPA (V)  Temperature  Resistors and capacitors
+=================  ===========  ========  =======  ===========  ========================
+fast_hot_low       ff           1.62      1.2      85 C         low, as at fast_cold
+slow_hot_low_rc    ss           1.62      1.2      85 C         low
+slow_cold_low_rc   ss           1.62      1.2      -40 C        low
+fast_cold_high_rc  ff           1.98      1.4      -40 C        high
+=================  ===========  ========  =======  ===========  ========================
+
+``ref_settle``, ``stab_pm``, ``drv_fall`` and ``sw_pss`` are met in every case. Of 45 judged
+verdicts, 34 are met, 10 missed and one could not be judged. Nothing was mended. The failures
+and their causes, as far as the runs show them, are:
+
+====================  ==================  ==========================  =========================
+Row                   Case                Figure (limit)              Cause
+====================  ==================  ==========================  =========================
+``off_current``       fast_hot_low        116.3 uA (at most 10)       leakage at ff and 85 C
+``off_current``       slow_cold_low_rc    not judged by signoff       figure too small for the
+                                                                      unit check
+``mirror_vg_sw``      fast_hot_low        0.824 V (0.85 to 1.0)       VG follows the lowest
+                                                                      threshold
+``switch_ron``        slow_hot_low_rc     1.137 ohm (at most 1.1)     low MIM lowers the gate
+                                                                      high level
+``sw_pout``           fast_hot_low        15.98 dBm (at least 16)     1.2 V rail at 85 C
+``sw_pout``           slow_hot_low_rc     14.58 dBm                   smaller gate swing
+``sw_pout``           slow_cold_low_rc    15.96 dBm                   smaller gate swing
+``sw_eff``            slow_hot_low_rc     39.2% (at least 40)         smaller gate swing
+``sw_pae``            fast_hot_low        24.3% (at least 28)         as the pending row
+``sw_pae``            slow_hot_low_rc     22.7%                       as the pending row
+``sw_pae``            fast_cold_high_rc   26.6%                       as the pending row
+====================  ==================  ==========================  =========================
+
+Off current at fast and hot
+   With EN low, VDRV draws 116.05 uA at fast_hot_low, against 1.57 uA at slow_hot and 0.15 uA
+   at fast_cold, while VPA and VBIAS draw 0.13 and 0.15 uA. A probe copy of the run's deck
+   (``build/p``, an operating point with every device current printed) splits it among devices
+   that sit off with the whole 1.62 V across them: the predriver's second-stage LVT pfet
+   (210 um) 37.0 uA, the driver's 1850 um pull-up 36.8 uA, the LVT pfets of the driver's two
+   feedback gates 12.4 and 10.3 uA, the predriver's first-stage LVT pfet under its 800 um header
+   9.7 uA, the pfet of the predriver's feedback gate 6.7 uA, and 3 uA elsewhere. No locked
+   corner is fast and hot, so CI has not seen it.
+
+Off current that signoff would not judge
+   At slow_cold_low_rc the ``off`` bench printed ``ioff_ua=0.0012731`` and signoff answered
+   "row off_current, not measured: ioff_ua is 0.0012731 against at most 10 uA, so it seems not
+   to be printed in uA; if it is right, give the [[bench]] as_printed = ["ioff_ua"]".
+   ``signoff sim signoff/lirem.toml off --corner slow_cold`` gives the same answer for
+   0.0012732 uA, while ``signoff run`` over all four corners meets the row. The remedy that
+   signoff names is a change to the macro's configuration and was not made here, so the case
+   stands as failed in the table.
+
+Switched-mode gate bias at fast and hot
+   ``mirror_vg`` gives VG = 0.824 V in switched mode at fast_hot_low, under the mirror
+   configuration's own window of 0.85 to 1.0 V, and 0.8006 V in linear mode against a floor of
+   0.8 V. VG is the replica's gate-source voltage plus a fixed shift, so it follows the switch
+   threshold, which is lowest at ff and 85 C. The bias still does its job there: in the ``sw``
+   run at the same case VREP is 0.683 V and the gate stands above it for 50.0% of the cycle.
+   The window was drawn around the locked corners (0.873 to 0.941 V).
+
+Low MIM capacitance at the slow corners
+   The kit's MIM capacitance per area is 2.0 fF/um2 with about 11% either way, so the low
+   corner has about 20% less than the high one that slow_hot uses. Three effects were seen:
+
+   1. ``switch_ron`` at slow_hot_low_rc gives a gate high level of 1.444 V and 1.137 ohm,
+      against 1.475 V and 1.091 ohm from ``signoff sim signoff/lirem_switch.toml switch_ron
+      --corner slow_hot``. Cc couples less of the DRV step onto the switch gate against the
+      gate's own capacitance.
+   2. ``drv_edge`` gives 37.4% duty and a 239 ps rise at slow_hot_low_rc, against 44.4% and
+      115 ps at slow_hot. Probe copies of both runs with the driver's inner nodes saved show the
+      pull-down's delay node (DLYB, with its 6 x 6 um MIM) falling 41 ps sooner, so the
+      pull-down comes back on 41 ps sooner and DRV peaks at 1.33 V instead of 1.56 V. The rise
+      time grows because DRV barely reaches 80% of the rail.
+   3. ``sw`` at slow_hot_low_rc (915 MHz) gives 14.58 dBm, 39.2% and a PAE of 22.7%, against
+      15.18 dBm, 43.7% and 24.5% from ``signoff sim signoff/lirem.toml sw --corner slow_hot
+      --at fc=915e6 --at vpa=1.2``. The switch gate swings from 0.51 to 1.50 V instead of 0.32
+      to 1.56 V, it averages 1.32 instead of 1.37 V while the switch conducts, and the drain
+      then averages 0.41 instead of 0.32 V. At slow_cold_low_rc the same loss takes Pout to
+      15.96 dBm, under the 16.02 to 16.13 dBm of slow_cold in CI.
+
+Pout and PAE at the other crossings
+   At fast_hot_low ``sw`` gives 15.98 dBm and a PAE of 24.3%. Like slow_hot, the case runs at
+   85 C from the 1.2 V PA rail, and it does better than slow_hot's 15.18 dBm. The driver rail
+   draws 44.1 mA there against 34.0 mA at slow_hot. At fast_cold_high_rc the PAE is 26.6%, and
+   ``signoff sim signoff/lirem.toml sw --corner fast_cold --at fc=915e6 --at vpa=1.4`` gives
+   27.06% at the locked corner, so this is the shortfall that ``sw_pae`` already lists in
+   ``signoff/pending``: VDRV draws 58.3 mA at 1.98 V, 115 of the 240 mW.
+
+Rows with little margin
+   Besides the misses, ``mirror_vg_lin`` stands 0.6 mV above its floor at fast_hot_low,
+   ``drv_fall`` is 142 ps (limit 150 ps) at slow_hot_low_rc, and the VBIAS current, whose row
+   is set at typical only, reaches 147.3 uA at slow_hot_low_rc and 142.1 uA at fast_hot_low
+   against 150 uA, because low resistors raise the reference current (15.7 uA against 10.1 uA
+   at tt).

@@ -95,6 +95,14 @@ Run everything that CI runs (the tests, then the layouts and their extracted net
 
 Both commands set up a Python environment in `.venv` from `requirements.txt` first.
 
+Run each block's shortest bench once at the crossing corners that the locked corners leave out
+(fast and hot at low supply, slow transistors with low resistors and capacitors, fast ones with
+high), outside CI, on one core in about 22 minutes, and write `tune/crossings.md`:
+
+    make crossings
+
+The design notes keep what the last run found.
+
 The Class-E model in `model/` (numpy and scipy) solves the output stage to its periodic steady
 state. With `.venv` active, `python3 -m model design` prints a design set in the normalisation
 V_DD = 1, R = 1, omega = 1 (`--help` lists q, duty, m_on, m_off, loaded Q and the switching
@@ -140,7 +148,7 @@ The rows from ref on are from the CI run of commit 675971f; those benches did no
 | `benches/` | ngspice benches, one a bench of a configuration in `signoff/`, the transient measurement script and the generated strap resistance |
 | `layout/` | One Magic script a drawn block, the strap resistance calculation, the finger merge of extracted netlists and the picture renderer |
 | `signoff/` | The macro's sign-off configuration, one for each drawn block, the specification's limits and the pending list |
-| `tune/` | The Class-E point sweep (`make tune`) and its last table |
+| `tune/` | The Class-E point sweep (`make tune`), the crossing-corner runs (`make crossings`) and their last tables |
 | `model/` | The Class-E model and its command line |
 | `tests/` | Tests of the model, the measurement, strap and merge scripts, their cases, and the planted faults |
 | `doc/` | Datasheet, design review, design notes, the block pictures and curves, and their generators |
