@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: sw test pytest signoff layout extracted tune model-sweep plots venv clean
+.PHONY: sw test pytest signoff layout extracted tune model-sweep crossings plots venv clean
 
 # switched-mode bench at typical, 868 and 915 MHz
 sw: venv extracted
@@ -33,6 +33,10 @@ MODEL_GRID ?= --qloaded 0.5,0.7,1,2 --rmatch 11,13,15 --ldc 2,2.45,2.9 --f0 850,
 
 model-sweep: venv
 	python3 -m model sweep $(MODEL_PARAMS) $(MODEL_GRID) --table tune/model_sweep.md
+
+# each block's shortest bench at the crossing corners, one core, recorded in tune/crossings.md
+crossings: venv extracted
+	python3 tune/crossings.py
 
 # datasheet curves from the last sign-off run
 plots: venv
