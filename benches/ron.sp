@@ -60,11 +60,17 @@ let ron_ohm = -0.05 / i(vron)
 print ron_ohm
 set ron_value = $&ron_ohm
 
-* series branch resistance at f0
-ac lin 1 870e6 870e6
-let rload_ohm = real(-1 / i(vseries))
-print rload_ohm
-let ratio = rload_ohm / $ron_value
+* series branch resistance at both band edges
+* The L-match's real part falls with frequency, so the lower of the two sets the ratio.
+ac lin 1 868e6 868e6
+let rload_868_ohm = real(-1 / i(vseries))
+print rload_868_ohm
+set r868 = $&rload_868_ohm
+ac lin 1 915e6 915e6
+let rload_915_ohm = real(-1 / i(vseries))
+print rload_915_ohm
+let rload_low = (rload_915_ohm + $r868 - abs(rload_915_ohm - $r868)) / 2
+let ratio = rload_low / $ron_value
 print ratio
 .endc
 

@@ -89,13 +89,15 @@ xscasp SCAS SW_B IREF_N VBIAS sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1
 xscasoff SCAS SW VBIAS VBIAS sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 
-* switched-mode level: replica plus 5 uA through 24 kohm
-* The shift current also flows through the replica, which carries 20 uA in switched mode.
+* switched-mode level: replica plus 5 uA through 41 kohm
+* The shift current also flows through the replica, which carries 20 uA in switched mode. The
+* 0.2 V shift lifts the coupled gate's high level and so lowers R_on at slow_hot, while VG stays
+* under 1.0 V at tt and fast_cold.
 xpshift HMID PBIAS VBIAS VBIAS sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
 xpshcas MID IREF_N HMID VBIAS sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 pd=8.58 as=1.16 ps=8.58
-xrshift SHIFT VREP VSS sky130_fd_pr__res_high_po w=0.69 l=50
+xrshift SHIFT VREP VSS sky130_fd_pr__res_high_po w=0.69 l=85
 
 * open the shift while disabled
 * Otherwise the precharged FA feeds the replica through its diode, MID and the shift resistor.

@@ -2,10 +2,11 @@
 
 * Finite DC-feed Class-E load at q = 1.412, centred on 870 MHz.
 * Every L and C carries the series loss resistance of Q = 20 at f0. The L-match brings the 50 ohm
-* load down to rmatch, and the Q_L = 2 series resonator is sized for rmatch plus about 4.5 ohm of
-* element losses, which is what the drain sees. make tune sweeps rmatch and ldc.
-.subckt lirem_network VPA DRAIN RFOUT VSS rmatch=12.5 ldc=2.3n
-.param f0=870e6 qpass=20 qloaded=2 rloss=4.5 w0={2*3.141592654*f0}
+* load down to rmatch, and the series resonator is sized for rmatch plus rloss, its own and the
+* match's losses at f0, with a loaded Q of 0.5. A higher loaded Q filters nothing that the match
+* does not, and its losses cost about 1 dB at slow_hot. make tune sweeps these parameters.
+.subckt lirem_network VPA DRAIN RFOUT VSS rmatch=13.5 ldc=2.3n qloaded=0.5 rloss=2.418 f0=870e6
+.param qpass=20 w0={2*3.141592654*f0}
 .param qmatch={sqrt(50/rmatch - 1)}
 .param cm={qmatch/(w0*50)} lmatch={qmatch*rmatch/w0}
 .param lres={qloaded*(rmatch + rloss)/w0} c0={1/(w0*w0*lres)}

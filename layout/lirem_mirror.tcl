@@ -55,7 +55,7 @@ set rows {
         {xfn2 nfet_01v8_lvt 10 0.5 24 {alt NDRAIN VG} FA VSS}
         {xfn1b nfet_01v8_lvt 10 0.5 2 {FA MID MID} FA VSS dummyright}
         {xselvn nfet_01v8_lvt 5 0.15 8 {alt VG VREP} LIN VSS}
-        {xrshift res_high_po_0p69 0.69 50 1 {SHIFT VREP} {} VSS lower}
+        {xrshift res_high_po_0p69 0.69 85 1 {SHIFT VREP} {} VSS lower}
         {xrcas res_high_po_0p69 0.69 30.7 1 {PBIAS IREF_N} {} VSS upper}
     }
     {
