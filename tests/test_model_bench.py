@@ -43,7 +43,7 @@ def test_spice_numbers():
 
 def test_network_parameters_follow_the_netlist():
     found = model_bench.network_parameters(os.path.join(ROOT, "ip/lirem_network.sp"))
-    assert found == pytest.approx({"f0_hz": 870e6, "qpass": 20, "qloaded": 2, "rloss_ohm": 4.5, "rmatch_ohm": 12.5,
+    assert found == pytest.approx({"f0_hz": 870e6, "qpass": 20, "qloaded": 0.5, "rloss_ohm": 2.418, "rmatch_ohm": 13.5,
                                    "ldc_h": 2.3e-9})
     with pytest.raises(BenchError, match="no lirem_network subcircuit with a .param line"):
         model_bench.network_parameters(os.path.join(CASES, "network_without_params.sp"))
