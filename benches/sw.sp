@@ -33,10 +33,9 @@ rload rfout 0 50
 .control
 set num_threads=1
 option method=gear maxord=2 reltol=1e-3
-* 800 ns: at slow_hot 915 MHz the drain's fundamental over 20 cycles changes by 0.004 dB from
-* 800 to 1200 ns, and at tt 915 MHz the figures of an 800 ns run differ from a 1200 ns one by
-* 0.002 dB and 0.007 points of PAE.
-tran 5p 800n
+* 600 ns: with the network's loaded Q of 0.5 an 800 ns run moves Pout by 0.01 dB or less and
+* PAE by 0.03 points or less (slow_hot, tt and fast_cold at 915 MHz).
+tran 5p 600n
 
 * drain peak over the whole run
 let vds_peak_v = vecmax(v(drain))

@@ -173,8 +173,8 @@ Class-E point on the drawn switch
    sets the turn-on there.
 
 Pout and PAE at the slow corners
-   ``sw_pout`` and ``sw_pae`` stay missed at the slow corners after three attempts, and both
-   rows stand in ``signoff/pending``.
+   ``sw_pout`` and ``sw_pae`` stayed missed at the slow corners after the first three attempts,
+   and both rows stood in ``signoff/pending`` until attempt 6 below.
 
    1. The switched-mode gate bias from the replica (bias blocks below) raised slow_cold from
       14.77 to 15.47 dBm (915 MHz) and left slow_hot at 15.42 dBm and 25.90% PAE.
@@ -195,9 +195,39 @@ Pout and PAE at the slow corners
    row there, 15.18 dBm at slow_hot 915 MHz, and a PAE of 24.47% at slow_hot and 26.4% at tt
    (915 MHz), below the schematic driver's because of the drawn wiring.
 
-   The network and switch width are now chosen with the model first (Model, "Model sweep of the
-   network and switch stage"), which points to a lower loaded Q and DC feed; no such point has
-   been run on transistors yet.
+   The model sweep (Model, "Model sweep of the network and switch stage") pointed to a loaded Q
+   of 0.5 to 0.7, a match of 13 to 15 ohm, two shunt units or fewer and a lower DC feed. Three
+   new attempts followed on transistors, each a ``make tune`` run (``tune/sweep.py`` with the
+   arguments given, slow_hot, 915 MHz, VPA 1.2 V, drawn driver and mirror extracted, the drawn
+   switch stage's extraction scaled, figures from the whole macro):
+
+   4. The loaded Q alone, 2 to 0.7 (rloss 2.69 ohm): 15.98 dBm, 49.0%, PAE 28.46%. ``ron``, now
+      taking the lower of the branch's real parts at 868 and 915 MHz (15.23 and 14.32 ohm), gave
+      a ratio of 12.9, under the specification's 14. Not kept alone.
+   5. Width and shunt with the loaded Q of 0.7 (``--fingers 280,320,360 --units 0,1,2``): 320
+      fingers and two units gave 16.01 dBm and 28.48% with a ratio of about 14.1, 360 fingers and
+      one unit 16.11 dBm and 27.79% with 15.34. Fewer shunt units lost efficiency at every width
+      (280 fingers: 14.53, 15.86 and 15.98 dBm with none, one and two units). A wider switch buys
+      ratio but neither Pout nor PAE, because its gate charge slows the edges and lowers the
+      coupled gate level, so the switch stays at 280 fingers.
+   6. Kept. The gate high level was the lever that the sweep did not have: the switched-mode
+      shift resistor in the mirror (``--shift``, the length of ``xrshift``) from 50 to 100 um gave
+      16.40 dBm, 30.05% and a gate high level of 1.55 instead of 1.46 V. Its length is held by the
+      mirror's own ``mirror_vg_sw`` row (VG at most 1.0 V), which 95 um just missed at tt and
+      fast_cold (1.0001 and 1.0007 V), so it is 85 um: VG 0.952 V at slow_hot and 0.983 V at
+      fast_cold (``signoff run signoff/lirem_mirror.toml``). The network then became a loaded Q
+      of 0.5 and a 13.5 ohm match (rloss 2.418 ohm), which restores the ratio at 915 MHz; a
+      2.0 nH DC feed gave 0.24 dB more but a steady peak of 4.93 V at fast_cold, 868 MHz, 1.4 V,
+      so the feed stays at 2.3 nH. ``signoff sim signoff/lirem.toml sw --corner slow_hot --at
+      vpa=1.2`` gives 16.33 dBm, 52.1% and 30.43% PAE at 915 MHz and 16.56 dBm, 53.8% and 31.48%
+      at 868 MHz; ``ron`` gives 14.69 at slow_hot (gate high 1.53 V, R_on with strap 1.021 ohm).
+      ``seq`` gives 4.87 V at tt and 4.71 V at fast_cold, and ``enrise`` 4.15 V at tt, all lower
+      than on the landed network (5.39 and 4.66 V), because the lower loaded Q stores less energy.
+      The stop-and-restart probe of ``make tune`` gave 4.65 V at tt and 4.71 V at fast_cold.
+
+   The higher gate bias raises the idle current with EN high and no RF: the switch rests at VG,
+   so VPA draws 35 mA at slow_hot before the RF starts (``idle_vpa_ma`` of ``sw``). The
+   datasheet lists it and the usage rule (EN follows the burst) stands.
 
 Bias blocks
 -----------
@@ -566,10 +596,10 @@ Linear chain compresses before the output stage
    the output stage's share only. The driver's distortion is left out and is not estimated.
 
 Output power flatness
-   The model puts the output power at 17.6 dBm near 880 MHz and 15.6 dBm at 1.0 GHz, so
-   ``model_flatness`` (a stretch row, 1 dB) reads about 2 dB. The series resonator with its
-   loaded Q of 2 and the L-match set the roll-off; 868 and 915 MHz sit within 0.3 dB of the
-   peak. The network was not retuned for the stretch row.
+   On the landed network the model put the output power at 17.6 dBm near 880 MHz and 15.6 dBm at
+   1.0 GHz, so ``model_flatness`` (a stretch row, 1 dB) read about 2 dB, set by the series
+   resonator's loaded Q of 2. With the loaded Q of 0.5 chosen for slow_hot, ``signoff sim
+   signoff/lirem.toml model --corner tt`` gives 0.60 dB, and the stretch row is met.
 
 Crossing corners
 ----------------

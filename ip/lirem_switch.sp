@@ -3,7 +3,8 @@
 .subckt lirem_switch VSS DRV VG IREP VREP DRAIN
 
 * switch, 280 fingers of 25 um sharing drains, drawn as one row
-* width sets R_on near 0.93 ohm at the coupled gate high (ss, 85 C), R / R_on about 18
+* R_on and strap about 1.0 ohm at the coupled gate high (ss, 85 C), R / R_on about 14.7. A wider
+* array lowers R_on, but its gate charge slows the drive's edges and costs PAE at slow_hot.
 * 140 drain stripes, 139 inner and 2 outer source stripes, every stripe 0.29 um long
 xswitch DRAIN GATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7000 l=0.5 nf=280
 + ad=1015 pd=7081.2 as=1029.5 ps=7182.36
@@ -23,9 +24,8 @@ xrsense VREP_INT VREP VSS sky130_fd_pr__res_high_po w=5.73 l=2
 xcc1 DRV GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 
 * gate resistor R_g, about 300 ohm
-* keeps (R_VG + R_g)(Cc + Cgate) under 200 ns with a 1 kohm VG source. When a burst stops, the
-* gate falls by DRV's mean through Cc and recovers through R_g; a burst starting 50 ns later met
-* a gate still about 0.27 V low and gave 5.70 V at the drain with 600 ohm (fast_cold, drawn driver).
+* Low enough that the gate is back at VG within 50 ns of a burst stop, so that the next burst's
+* first drain pulse stays under the drain rating.
 xrg GATE VG VSS sky130_fd_pr__res_high_po w=2.85 l=2
 
 * drain shunt, added to the switch's own drain charge at VPA = 1.4 V
