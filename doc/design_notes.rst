@@ -221,9 +221,10 @@ Pout and PAE at the slow corners
       so the feed stays at 2.3 nH. ``signoff sim signoff/lirem.toml sw --corner slow_hot --at
       vpa=1.2`` gives 16.33 dBm, 52.1% and 30.43% PAE at 915 MHz and 16.56 dBm, 53.8% and 31.48%
       at 868 MHz; ``ron`` gives 14.69 at slow_hot (gate high 1.53 V, R_on with strap 1.021 ohm).
-      ``seq`` gives 4.87 V at tt and 4.71 V at fast_cold, and ``enrise`` 4.15 V at tt, all lower
-      than on the landed network (5.39 and 4.66 V), because the lower loaded Q stores less energy.
-      The stop-and-restart probe of ``make tune`` gave 4.65 V at tt and 4.71 V at fast_cold.
+      With the 95 um shift, ``seq`` gave 4.87 V at tt and 4.71 V at fast_cold, and ``enrise``
+      4.15 V at tt, all lower than on the landed network (5.39 and 4.66 V), because the lower
+      loaded Q stores less energy. The stop-and-restart probe of ``make tune`` (``tune/results.md``,
+      85 um) gives 4.72 V at tt and 4.81 V at fast_cold.
 
    The higher gate bias raises the idle current with EN high and no RF: the switch rests at VG,
    so VPA draws 35 mA at slow_hot before the RF starts (``idle_vpa_ma`` of ``sw``). The
@@ -586,6 +587,14 @@ Model against the transistors at tt
    a peak of 3.79 V in the model and 3.70 V in the transistors, except near turn-on, where the
    transistors sit at 0.76 V and the model at 0.42 V. Under the planted shunt fault (eight MIM
    units) the transistors gave 35.6% and the model 34.5%.
+
+Planted shunt fault on the low-Q network
+   With the loaded Q of 0.5 the drain tolerates more shunt: eight units gave a model drain
+   efficiency of 41.4% at tt (transistors 43.2%), above the 40% of ``model_drain_eff``, so the
+   fault was no longer caught. With sixteen units the model bench failed in its linear-mode
+   part, which is not the figure the fault is meant to move. The fault now draws ten units:
+   34.9% from the model and 36.6% from the transistors (``signoff sim signoff/lirem.toml model
+   --corner tt`` on a patched copy), against 60.6% and 58.6% on the clean design.
 
 Linear chain compresses before the output stage
    The model drives the switch through the chain's small-signal gain, 7.2 V/V from the available

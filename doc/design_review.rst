@@ -6,7 +6,10 @@ model cards, without simulation. A second reading of the plan later added the ca
 The landed macro was then reviewed from its netlists and from the ``sw`` and ``seq`` waveforms
 (drain, switch gate, DRV, PRE, VG and the supply currents over the last three cycles at tt
 868 MHz and slow_cold 915 MHz, and the segment peaks of ``seq`` at fast_cold), which gave D1 to D8.
-Each finding below is kept with the failing case, its severity, the fix taken and the run
+The drawn core with the model was reviewed the same way (the ``sw`` waveforms at slow_hot, tt and
+fast_cold, a ``lin`` run at a raised input level, and single runs with one change each), which gave
+D9 to D14, and a reading of the revised plan gave E1 to E5. D14, E3 and E5 concern the linear
+mode and are not closed here. Each finding below is kept with the failing case, its severity, the fix taken and the run
 that covers it. No limit was eased for any of them.
 
 .. list-table::
@@ -181,3 +184,62 @@ that covers it. No limit was eased for any of them.
        driver keeps its loops at ports, so that ``stab`` breaks the loops of its extracted
        netlist, which the macro simulates. The duplicates are gone.
      - ``stab_pm``.
+   * - D9
+     - ``sw_pout`` (15.18 dBm) and ``sw_pae`` (24.47%) missed at slow_hot, 915 MHz. The switch
+       gate swung 0.31 to 1.56 V with 124 to 139 ps edges, R_on with the strap was 1.11 ohm, and
+       the loaded Q of 2 lost about 3.4 of the drain's 17 ohm in the series resonator.
+     - high
+     - The model's sweep chose a low loaded Q and a match near 13 ohm; ``make tune`` on
+       transistors then found the gate level as the further lever. Loaded Q 0.5, a 13.5 ohm match
+       and a 0.2 V switched-mode shift in the mirror (VG 0.95 to 0.98 V) give 16.33 dBm and 30.4%
+       PAE at slow_hot 915 MHz (design notes, attempts 4 to 6). The driver's per-stage budget is
+       in the design notes.
+     - ``sw_pout``, ``sw_pae`` and ``ron_ratio`` at every corner, ``make tune``.
+   * - D10
+     - The model counted the harmonics in the load as output, so its loaded efficiency at
+       Q_0 = 2 (95.33%) missed the thesis' 91.94% for its section 3.2.1 example.
+     - medium
+     - The loaded solution and the macro model count the fundamental only, as the ``sw`` bench
+       does.
+     - The model's test of table 3.2, now an ordinary test; ``model_eff_agreement``.
+   * - D11
+     - The crossings (fast and hot at low supply, passives against transistors) had never been
+       run, so a block could fail between the locked corners unseen.
+     - medium
+     - ``make crossings`` runs each block's shortest bench at four crossings; its failures are
+       mended or listed with their reason in the design notes.
+     - ``tune/crossings.md`` and the design notes, section Crossing corners.
+   * - D12
+     - CI took 31 min 22 s against the 30 minutes aimed for.
+     - medium
+     - ``sw`` runs 600 instead of 800 ns, which the lower loaded Q allows (0.01 dB or less), and
+       its 16 runs and the model bench's copy shrink by a quarter.
+     - The clean-clone CI time in the README's CPU table.
+   * - D13
+     - Device comments carried histories of attempts four to eight lines long.
+     - low
+     - A sentence or two of reason beside each device; the attempts are in the design notes.
+     - Reading of ``ip/lirem_switch.sp``, ``ip/lirem_drv.sp`` and ``ip/lirem_predrv.sp``.
+   * - E1
+     - Burst edges add 0.9 to 1.3 V to the steady drain peak, and the model is steady-state, so a
+       point nearer zero-voltage switching could put ``seq`` near 6 V.
+     - high
+     - ``make tune`` runs a stop-and-restart probe (eight stops and restarts 50 ns later, 868 MHz,
+       VPA 1.4 V, tt and fast_cold) and keeps only points at 5.4 V or less there. The chosen point
+       gives 4.72 and 4.81 V.
+     - The probe's columns in ``tune/results.md``, then ``seq_vds_peak`` and ``enrise_vds_peak``
+       at every corner.
+   * - E2
+     - ``ron`` took the branch at 870 MHz only, while the L-match's real part falls with
+       frequency (15.23 against 14.32 ohm from 868 to 915 MHz at loaded Q 0.7).
+     - medium
+     - ``ron`` takes the branch at 868 and 915 MHz and divides the lower by R_on.
+     - ``ron_ratio`` at every corner (14.69 at slow_hot).
+   * - E4
+     - The model's width sweep kept the 7000 um drive, so a wider switch looked better than it
+       is.
+     - medium
+     - The edges scale with the gate-side load, the gate level with Cc / (Cc + C_gate) and the
+       driver power with the gate charge. At 9100 um the model gives -0.14 dB and -1.26 points
+       against -0.19 dB and -1.40 points on transistors (slow_hot, 915 MHz).
+     - The width check that ``python3 -m model sweep`` prints, and ``tests/test_sweep.py``.
