@@ -107,7 +107,12 @@ The Class-E model in `model/` (numpy and scipy) solves the output stage to its p
 state. With `.venv` active, `python3 -m model design` prints a design set in the normalisation
 V_DD = 1, R = 1, omega = 1 (`--help` lists q, duty, m_on, m_off, loaded Q and the switching
 voltage and slope), and `python3 -m model macro PARAMS` prints the macro's figures from a
-parameter file that the `model` bench writes. After a `signoff run`, `make plots` redraws the
+parameter file that the `model` bench writes. `python3 -m model design --q0 Q --band LOW:HIGH:POINTS`
+sweeps the design network over frequency, and `make model-sweep` sweeps the macro model over the
+network's loaded Q, match, DC feed, f0, the shunt units and the switch width from the `model`
+bench's parameter files at the four corners and writes `tune/model_sweep.md`. `make tune` then
+runs a point and its neighbours on transistors (`sw` at the slow corners and fast_cold, `ron`, and
+a stop-and-restart probe at VPA 1.4 V) and writes `tune/results.md`. After a `signoff run`, `make plots` redraws the
 datasheet's curves and `python3 doc/splice_results.py --run "..."` copies the results into this
 README and the datasheet.
 
