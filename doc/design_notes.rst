@@ -363,25 +363,36 @@ PRE narrowed by the feedback switch
    fc=915e6``). An LVT transmission gate restores 43% and 15.23 dBm (17.16 dBm at tt).
 
 Driver power budget
-   A probe copy of ``sw`` with each drive stage on its own ammeter from VDRV (tt, 915 MHz, before
-   the switch was drawn) gives, under RF and with EN high and no RF:
+   A probe copy of ``sw`` (800 ns, 915 MHz, on the landed network, scratch configuration) with
+   each stage on its own ammeter from VDRV gives the budget below: the predriver is its
+   schematic, the driver the extracted netlist that the macro uses with each device's VDRV pin
+   moved to its stage's ammeter. The floor is the switch gate's C V^2 f, with C the charge per DRV
+   rise over DRV's swing (9.4 to 9.8 pF). Currents in mA.
 
-   ==================================  ==========  ==============
-   Stage                               RF (mA)     no RF (mA)
-   ==================================  ==========  ==============
-   Predriver, first stage              5.26        6.95
-   Predriver, second stage             4.31        8.67
-   Driver, first stage                 7.13        0.01
-   Driver, last stage and decode       23.72       0.00
-   Total VDRV                          40.42       15.63
-   ==================================  ==========  ==============
+   ==============================  =============  ================  ======  =========
+   Stage                           slow_hot, RF   slow_hot, no RF   tt, RF  tt, no RF
+   ==============================  =============  ================  ======  =========
+   Predriver, first stage          2.82           3.67              5.24    6.95
+   Predriver, second stage         4.24           4.55              5.42    8.67
+   Driver, first stage             5.85           0.01              8.38    0.01
+   Driver, last stage and decode   21.12          0.00              27.96   0.00
+   Total VDRV                      34.03          8.24              47.00   15.63
+   Total VDRV power (mW)           55.1                             84.6
+   Floor (mW)                      22.6                             28.9
+   ==============================  =============  ================  ======  =========
 
-   The last stage charges Cc in series with the switch gate, about 10 pF, which sets a floor near
-   16.5 mA at 1.8 V and 915 MHz, so it works at about 70% of the floor's efficiency. The driver
-   stages draw nothing between edges. The predriver's self-biased inverters sit at their trip
-   points without RF and take 15.6 mA then; under RF they swing rail to rail. Cutting their size
-   would slow PRE's edges, which the abrupt-stop work above depends on, so they were left as
-   they are and ``sw_pae`` stays pending.
+   The same probe measured the current through the last stage's pull-up and pull-down at the
+   same time: 0.05 mA at slow_hot and 0.17 mA at tt, so there is no crowbar to remove there, and
+   the first stage's current is the charge of MID and the pull-up's gate behind its transmission
+   gate (about 4 pF). Nearly all of VDRV is capacitive charge; the only static current is the
+   predriver idling at its trip points without RF. A rework of the last stage's gate drive (the
+   pull-up gate from a NOR of MID, the pull-down gate from a NAND with the delay, a 100 um HVT
+   first stage and a 644 um pull-down) was tried on the landed network: at slow_hot 915 MHz it
+   gave 15.76 instead of 15.18 dBm and 25.13 instead of 24.47% PAE, gate fall times of 118
+   instead of 165 ps (10 to 90%), but 64.6 instead of 55.1 mW from VDRV and rise times still at
+   121 ps. It missed both aims, 100 ps edges and less VDRV power, and it was not taken into this
+   design, which met ``sw_pae`` through the gate level and the network instead (Switch stage and
+   network, attempt 6).
 
 Drawn driver without slow-corner margin
    The drawn driver passes DRC and LVS, and its own bench gives DRV fall times of 79 ps at tt
@@ -617,8 +628,9 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 low, and never put fast transistors at 85 C. ``make crossings`` runs each block's shortest bench
 once at four crossings that the specification's ranges allow and writes ``tune/crossings.md``
 with every figure, the row that judges it and signoff's verdict. It is not part of CI and takes
-21 to 22 minutes on one core. The figures below are those of the present design, from the run
-recorded in ``tune/crossings.md``. The final design will be rerun before the corners are closed.
+21 to 22 minutes on one core. The figures below are those of the design before the slow_hot
+point moved (landed network, 50 um shift). ``tune/crossings.md`` now holds the rerun on the
+moved point (commit 552e55c), summarised at the end of this section.
 
 The script writes scratch configurations under ``build/crossings`` that include the committed
 ones and add the cases as ``[[corner]]`` entries, checks them with ``signoff validate``, and runs
@@ -721,3 +733,15 @@ Rows with little margin
    is set at typical only, reaches 147.3 uA at slow_hot_low_rc and 142.1 uA at fast_hot_low
    against 150 uA, because low resistors raise the reference current (15.7 uA against 10.1 uA
    at tt).
+
+Crossings on the moved Class-E point
+   ``make crossings`` on commit 552e55c (loaded Q 0.5, 13.5 ohm match, 85 um shift) took
+   20.9 minutes and gave 40 verdicts met, 4 missed and 1 failed. The shift lifted
+   ``mirror_vg_sw`` at fast_hot_low from 0.824 to 0.911 V, so that row is met now, and the
+   switched-mode rows at fast_hot_low (17.22 dBm, 30.71%) and fast_cold_high_rc (19.47 dBm,
+   33.88%) are met. Still missed, and listed in ``signoff/pending`` with these causes:
+   ``sw_pout`` 15.32 dBm and ``sw_pae`` 26.45% at slow_hot_low_rc (915 MHz), where the low MIM
+   corner weakens the coupled gate drive and shortens the last stage's pull-down delay, so that
+   ``drv_edge`` found no complete DRV edge there; ``switch_ron`` 1.137 ohm there, from the block
+   bench's own VG of half the rail; and ``off_current`` 116.3 uA at fast_hot_low, the leakage of
+   the drive's large pfets. None of these was mended in this change.

@@ -26,9 +26,7 @@ xdlydis ENRC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 pd=2.58 as=0.29 ps=2.58
 
 * HOLD = not (EN and delayed EN)
-* HOLD rises at once when EN falls. From the delayed EN alone it rose only when the 1 um
-* discharge device had emptied the delay capacitor, over some 10 ns at slow_cold; meanwhile PRE
-* came back up from its disabled level and a 2.5 ns DRV pulse put 6.5 V on the drain.
+* HOLD rises at once when EN falls, before PRE can come back up from its disabled level.
 xrdy1p HOLD ENRC VDRV VDRV sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 pd=4.58 as=0.58 ps=4.58
 xrdy1q HOLD EN VDRV VDRV sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
@@ -94,14 +92,10 @@ xlinp RSER SW GATE VDRV sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24
 + ad=17.4 pd=127 as=18.85 ps=137.5
 
 * feed the gate, switched mode, shifted down
-* The edges pass through the 16 pF, which is large against the 2 pF gate. The 2.6 kohm divider
-* sets the gate at half of PRE below about 10 MHz, so that PRE must rise about 0.5 V above its
-* rest level to turn DRV on. DRV then rests low without RF, falls soon after an abrupt RF stop
-* leaves PRE drifting, and stays low while PRE comes back to rest.
-* The pair passes the coupled edge at 0.6 to 1.3 V, where a regular pair barely conducts at the
-* slow corners: its nfet cut off above about 0.6 V and its pfet passed 2.3 mA, so the 1.4 pF
-* gate crept up over 350 ps (slow_cold). This LVT pair, twice as wide, lets the gate follow.
-* A 480 um pfet loads CBOT and the gate with its channel and gave 0.7 dB less at slow_hot.
+* The edges pass through the 16 pF, and the 2.6 kohm divider holds the gate at half of PRE below
+* about 10 MHz, so that DRV rests low without RF and falls soon after an abrupt RF stop.
+* The LVT pair passes the coupled edge at 0.6 to 1.3 V, where a regular pair cuts off at the slow
+* corners.
 xcb DRIVE CBOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 xbyn CBOT SW GATE VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
 + ad=17.4 pd=126.96 as=20.3 ps=148.12
@@ -120,11 +114,8 @@ xn OUT GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 + ad=5.8 pd=42.32 as=7.25 ps=52.9
 
 * drive the second stage
-* Sized for about 125 ps edges at its gates. These regular devices also conduct in linear mode,
-* except at the slow and cold corner. The pfet is 225 um, three eighths of the first cut's: the
-* shifted gate swings below VSS and drives it hard, and the gate's high level (about 1.1 V on a
-* 1.62 V rail) leaves the pfet on against the nfet while OUT falls. With 300 um the drawn
-* driver gave 14.2 dBm at slow_hot; with 150 um the switch's duty rose to 57% at tt.
+* Sized for about 125 ps edges at its gates. The pfet is small against the nfet because the
+* shifted gate swings below VSS and drives it hard, while its high level leaves the pfet on.
 xbn OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44
 + ad=31.9 pd=232.8 as=33.35 ps=243.3
 xbp OUT GATE VDRV VDRV sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=45
@@ -168,10 +159,8 @@ xndn1 DLYB DRIVE NDS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=5
 + ad=2.784 pd=20.36 as=4.176 ps=30.54
 xndn2 NDS SW VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=5
 + ad=2.784 pd=20.36 as=4.176 ps=30.54
-* 6 x 6 um, about 0.07 pF beside some 0.1 pF of drawn wiring and gates on DLYB. With 12 x 12 um
-* the drawn driver's first pulse of a burst that starts 50 ns after another gave 5.6 V at the
-* drain at tt and slow_cold (VPA 1.4 V); 6 x 6 um gives 5.37 and 5.33 V in that probe, for
-* 0.2 dB less Pout at slow_cold (915 MHz).
+* 6 x 6 um, beside some 0.1 pF of drawn wiring and gates on DLYB: a longer delay widens the first
+* pulse of a burst that restarts soon after a stop.
 xcdly DLYB VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * NOR, its series pfets four times the nfets' width for a 75 ps rise (20 to 80%, tt) on the 540 um gate
 xnorp1 NRS DLYB VDRV VDRV sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48

@@ -15,10 +15,8 @@ xterm RFIN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.25 m=4
 xcin RFIN GATE sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * amplify, LVT pfet, regular nfet
-* The pfet-heavy ratio puts the trip point 0.03 to 0.11 V above mid-rail over the corners, so the
-* gate under RF sits below it and an abrupt RF stop leaves OUT high. The regular nfet keeps that
-* margin at -40 C, where the LVT pfet weakens. The size, twice the first cut, lets the stage
-* reach that decision sooner after a stop.
+* The pfet-heavy ratio puts the trip point 0.03 to 0.11 V above mid-rail over the corners, so that
+* an abrupt RF stop leaves OUT high. The regular nfet keeps that margin at -40 C.
 xp OUT GATE PSRC VDRV sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=80
 + ad=58 pd=423.2 as=59.45 ps=433.8
 xn OUT GATE FOOT VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
@@ -73,9 +71,7 @@ cwire OUT VSS 30f
 
 * bias at the trip point, about 2.4 kohm
 * The series gate opens while the stage is held, so that the held gate draws no current through
-* the resistor from PRE. It is a full LVT transmission gate: an nfet alone conducted worse at the
-* top of PRE's swing, pulled the gate's mean down under RF and cut PRE's duty cycle from 44 to
-* 38% at slow_hot.
+* the resistor. A full LVT transmission gate keeps PRE's duty cycle, which an nfet alone cut.
 xrf OUT TAP VSS sky130_fd_pr__res_high_po w=0.69 l=4
 xswn TAP ENDLY GATE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
 + ad=2.9 pd=21.16 as=4.35 ps=31.74

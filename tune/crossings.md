@@ -16,54 +16,54 @@ signoff's own. A run that failed, printed no figure or was not judged by signoff
 
 | Bench | Row | Set in | Limit | fast_hot_low | slow_hot_low_rc | slow_cold_low_rc | fast_cold_high_rc |
 |---|---|---|---|---|---|---|---|
-| mirror_vg | mirror_vg_sw | `signoff/lirem_mirror.toml` | 0.85 to 1 V | 0.8243 V, **missed** | 0.9293 V, met | 0.9567 V, met | 0.8802 V, met |
-| mirror_vg | mirror_vg_lin | `signoff/lirem_mirror.toml` | 0.8 to 1.1 V | 0.8006 V, met | 0.9136 V, met | 1.001 V, met | 0.8715 V, met |
+| mirror_vg | mirror_vg_sw | `signoff/lirem_mirror.toml` | 0.85 to 1 V | 0.9109 V, met | 0.976 V, met | 0.9724 V, met | 0.9344 V, met |
+| mirror_vg | mirror_vg_lin | `signoff/lirem_mirror.toml` | 0.8 to 1.1 V | 0.8001 V, met | 0.913 V, met | 1.001 V, met | 0.8714 V, met |
 | switch_ron | switch_ron | `signoff/lirem_switch.toml` | at most 1.1 ohm | 0.9387 ohm, met | 1.137 ohm, **missed** | 0.8209 ohm, met | 0.4651 ohm, met |
-| drv_edge | drv_fall | `signoff/lirem_drv.toml` | at most 150 ps | 101.4 ps, met | 142 ps, met | 107.8 ps, met | 58.39 ps, met |
-| off | off_current | `signoff/lirem.toml` | at most 10 uA | 116.3 uA, **missed** | 1.573 uA, met | 0.001273 uA, **failed** (signoff: not measured, ioff_ua is 0.0012731 against at most 10 uA, so it seems not to be printed in uA; if it is right, give the [[bench]] as_printed = ["ioff_ua"]) | 0.1486 uA, met |
-| stab | stab_pm | `signoff/lirem.limits.toml` | at least 45 deg | 88.33 deg, met | 75.45 deg, met | 72.77 deg, met | 89.85 deg, met |
-| ref | ref_settle | `signoff/lirem.limits.toml` | at most 5 us | 2.115 us, met | 0.9719 us, met | 1.942 us, met | 2.651 us, met |
-| sw | typ_pout | `signoff/lirem.limits.toml` | at least 16 dBm | 15.98 dBm, not judged: row set at tt only | 14.58 dBm, not judged: row set at tt only | 15.96 dBm, not judged: row set at tt only | 18.12 dBm, not judged: row set at tt only |
-| sw | typ_eff | `signoff/lirem.limits.toml` | at least 40 % | 45.6 %, not judged: row set at tt only | 39.2 %, not judged: row set at tt only | 45.87 %, not judged: row set at tt only | 52.24 %, not judged: row set at tt only |
-| sw | sw_pout | `signoff/lirem.limits.toml` | at least 16 dBm | 15.98 dBm, **missed** | 14.58 dBm, **missed** | 15.96 dBm, **missed** | 18.12 dBm, met |
-| sw | sw_eff | `signoff/lirem.limits.toml` | at least 40 % | 45.6 %, met | 39.2 %, **missed** | 45.87 %, met | 52.24 %, met |
-| sw | sw_pae | `signoff/lirem.limits.toml` | at least 28 % | 24.34 %, **missed** | 22.69 %, **missed** | 28.47 %, met | 26.64 %, **missed** |
-| sw | sw_vds_peak | `signoff/lirem.limits.toml` | at most 5.5 V | 3.522 V, not judged: row set at vpa = 1.4, run at 1.2 | 3.151 V, not judged: row set at vpa = 1.4, run at 1.2 | 3.578 V, not judged: row set at vpa = 1.4, run at 1.2 | 4.259 V, met |
-| sw | sw_pdc | `signoff/lirem.limits.toml` | at most 280 mW | 158.6 mW, not judged: row set at tt only | 122.2 mW, not judged: row set at tt only | 135.1 mW, not judged: row set at tt only | 239.7 mW, not judged: row set at tt only |
-| sw | bias_current | `signoff/lirem.limits.toml` | at most 150 uA | 142.1 uA, not judged: row set at tt only | 147.3 uA, not judged: row set at tt only | 82.27 uA, not judged: row set at tt only | 62.64 uA, not judged: row set at tt only |
-| sw | sw_pss | `signoff/lirem.limits.toml` | at most 0.05 dB | 0.0005522 dB, met | 0.000611 dB, met | 0.0005088 dB, met | 0.0004956 dB, met |
+| drv_edge | drv_fall | `signoff/lirem_drv.toml` | at most 150 ps | 101.2 ps, met | **failed** (drv_edge at slow_hot_low_rc: unreadable figure 'the measure rise_high': row drv_fall, not measured: 1 of 1 runs gave no value: at slow_hot_low_rc, the measure rise_high, fall_high, fall_middle, fall_low, next_middle found nothing, and other figures rest on it; see build/crossings/slow_hot_low_rc/drv_edge/spec/drv_edge/slow_hot_low_rc/run.log / Not a sign-off. Extracted netlists; runs in build/crossings/slow_hot_low_rc/drv_edge/spec) | 109.3 ps, met | 58.7 ps, met |
+| off | off_current | `signoff/lirem.toml` | at most 10 uA | 116.3 uA, **missed** | 1.573 uA, met | 0.001273 uA, met | 0.1486 uA, met |
+| stab | stab_pm | `signoff/lirem.limits.toml` | at least 45 deg | 88.33 deg, met | 75.45 deg, met | 72.77 deg, met | 89.73 deg, met |
+| ref | ref_settle | `signoff/lirem.limits.toml` | at most 5 us | 2.12 us, met | 0.9734 us, met | 1.947 us, met | 2.652 us, met |
+| sw | typ_pout | `signoff/lirem.limits.toml` | at least 16 dBm | 17.22 dBm, not judged: row set at tt only | 15.32 dBm, not judged: row set at tt only | 16.75 dBm, not judged: row set at tt only | 19.47 dBm, not judged: row set at tt only |
+| sw | typ_eff | `signoff/lirem.limits.toml` | at least 40 % | 54.92 %, not judged: row set at tt only | 44.94 %, not judged: row set at tt only | 53.51 %, not judged: row set at tt only | 62.23 %, not judged: row set at tt only |
+| sw | sw_pout | `signoff/lirem.limits.toml` | at least 16 dBm | 17.22 dBm, met | 15.32 dBm, **missed** | 16.75 dBm, met | 19.47 dBm, met |
+| sw | sw_eff | `signoff/lirem.limits.toml` | at least 40 % | 54.92 %, met | 44.94 %, met | 53.51 %, met | 62.23 %, met |
+| sw | sw_pae | `signoff/lirem.limits.toml` | at least 28 % | 30.71 %, met | 26.45 %, **missed** | 33.67 %, met | 33.88 %, met |
+| sw | sw_vds_peak | `signoff/lirem.limits.toml` | at most 5.5 V | 3.433 V, not judged: row set at vpa = 1.4, run at 1.2 | 2.986 V, not judged: row set at vpa = 1.4, run at 1.2 | 3.45 V, not judged: row set at vpa = 1.4, run at 1.2 | 4.214 V, met |
+| sw | sw_pdc | `signoff/lirem.limits.toml` | at most 280 mW | 168.5 mW, not judged: row set at tt only | 124.9 mW, not judged: row set at tt only | 137.4 mW, not judged: row set at tt only | 258.4 mW, not judged: row set at tt only |
+| sw | bias_current | `signoff/lirem.limits.toml` | at most 150 uA | 143.2 uA, not judged: row set at tt only | 139.3 uA, not judged: row set at tt only | 75.29 uA, not judged: row set at tt only | 61.19 uA, not judged: row set at tt only |
+| sw | sw_pss | `signoff/lirem.limits.toml` | at most 0.05 dB | 0.0009641 dB, met | 0.001014 dB, met | 0.0002202 dB, met | 0.0001012 dB, met |
 
-Of 64 row verdicts, 34 were met, 10 missed and 1 failed. The other 19 rows are set at another corner or PA rail and are shown for reference. Every figure printed, with each run's wall time:
+Of 64 row verdicts, 40 were met, 4 missed and 1 failed. The other 19 rows are set at another corner or PA rail and are shown for reference. Every figure printed, with each run's wall time:
 
 | Bench | Case | Wall time (s) | Figures |
 |---|---|---|---|
-| mirror_vg | fast_hot_low | 7 | vg_sw = 0.82432, ibias_sw = -0.00014063, vg_lin = 0.80063, vrep_lin = 0.80063, vg_sw_v = 0.82432, vg_lin_v = 0.80063, vrep_lin_v = 0.80063, ibias_ua = 140.63 |
-| mirror_vg | slow_hot_low_rc | 8 | vg_sw = 0.92934, ibias_sw = -0.00014679, vg_lin = 0.9136, vrep_lin = 0.9136, vg_sw_v = 0.92934, vg_lin_v = 0.9136, vrep_lin_v = 0.9136, ibias_ua = 146.79 |
-| mirror_vg | slow_cold_low_rc | 9 | vg_sw = 0.95665, ibias_sw = -8.1377e-05, vg_lin = 1.0007, vrep_lin = 1.0007, vg_sw_v = 0.95665, vg_lin_v = 1.0007, vrep_lin_v = 1.0007, ibias_ua = 81.377 |
-| mirror_vg | fast_cold_high_rc | 8 | vg_sw = 0.88022, ibias_sw = -6.1445e-05, vg_lin = 0.87149, vrep_lin = 0.87149, vg_sw_v = 0.88022, vg_lin_v = 0.87149, vrep_lin_v = 0.87149, ibias_ua = 61.445 |
-| switch_ron | fast_hot_low | 24 | gate_rest_v = 0.81, bias_v = 0.81, gate_high_v = 1.4403, idrain = -0.053265, ron_ohm = 0.93871 |
-| switch_ron | slow_hot_low_rc | 24 | gate_rest_v = 0.81, bias_v = 0.81, gate_high_v = 1.4441, idrain = -0.043989, ron_ohm = 1.1367 |
+| mirror_vg | fast_hot_low | 9 | vg_sw = 0.91088, ibias_sw = -0.0001411, vg_lin = 0.8001, vrep_lin = 0.8001, vg_sw_v = 0.91088, vg_lin_v = 0.8001, vrep_lin_v = 0.8001, ibias_ua = 141.1 |
+| mirror_vg | slow_hot_low_rc | 9 | vg_sw = 0.97605, ibias_sw = -0.00013835, vg_lin = 0.91302, vrep_lin = 0.91302, vg_sw_v = 0.97605, vg_lin_v = 0.91302, vrep_lin_v = 0.91302, ibias_ua = 138.35 |
+| mirror_vg | slow_cold_low_rc | 8 | vg_sw = 0.97242, ibias_sw = -7.4886e-05, vg_lin = 1.0007, vrep_lin = 1.0007, vg_sw_v = 0.97242, vg_lin_v = 1.0007, vrep_lin_v = 1.0007, ibias_ua = 74.886 |
+| mirror_vg | fast_cold_high_rc | 9 | vg_sw = 0.93435, ibias_sw = -6.1767e-05, vg_lin = 0.87145, vrep_lin = 0.87145, vg_sw_v = 0.93435, vg_lin_v = 0.87145, vrep_lin_v = 0.87145, ibias_ua = 61.767 |
+| switch_ron | fast_hot_low | 25 | gate_rest_v = 0.81, bias_v = 0.81, gate_high_v = 1.4403, idrain = -0.053265, ron_ohm = 0.93871 |
+| switch_ron | slow_hot_low_rc | 25 | gate_rest_v = 0.81, bias_v = 0.81, gate_high_v = 1.4441, idrain = -0.043989, ron_ohm = 1.1367 |
 | switch_ron | slow_cold_low_rc | 26 | gate_rest_v = 0.81, bias_v = 0.81, gate_high_v = 1.4438, idrain = -0.060909, ron_ohm = 0.82089 |
-| switch_ron | fast_cold_high_rc | 24 | gate_rest_v = 0.99, bias_v = 0.99, gate_high_v = 1.7967, idrain = -0.10751, ron_ohm = 0.46508 |
-| drv_edge | fast_hot_low | 25 | drv_rise_ps = 108.45, drv_fall_ps = 101.41, drv_duty_pct = 48.12 |
-| drv_edge | slow_hot_low_rc | 24 | drv_rise_ps = 238.85, drv_fall_ps = 142, drv_duty_pct = 37.35 |
-| drv_edge | slow_cold_low_rc | 27 | drv_rise_ps = 124.3, drv_fall_ps = 107.8, drv_duty_pct = 44.978 |
-| drv_edge | fast_cold_high_rc | 28 | drv_rise_ps = 58.8, drv_fall_ps = 58.388, drv_duty_pct = 50.755 |
-| off | fast_hot_low | 25 | ipa_sw = -1.3256e-07, idrv_sw = -0.00011605, ibias_sw = -1.451e-07, ipa_lin = -1.3256e-07, idrv_lin = -0.00011605, ibias_lin = -1.6465e-07, ioff_sw_ua = 116.33, ioff_lin_ua = 116.35, ioff_ua = 116.35 |
-| off | slow_hot_low_rc | 26 | ipa_sw = -2.9942e-08, idrv_sw = -1.5376e-06, ibias_sw = -3.29e-09, ipa_lin = -2.9942e-08, idrv_lin = -1.5392e-06, ibias_lin = -3.9705e-09, ioff_sw_ua = 1.5708, ioff_lin_ua = 1.5731, ioff_ua = 1.5731 |
-| off | slow_cold_low_rc | 29 | ipa_sw = -2.4727e-12, idrv_sw = -1.5833e-10, ibias_sw = -4.8172e-11, ipa_lin = -2.4727e-12, idrv_lin = -1.2224e-09, ibias_lin = -4.8264e-11, ioff_sw_ua = 0.00020898, ioff_lin_ua = 0.0012731, ioff_ua = 0.0012731 |
-| off | fast_cold_high_rc | 25 | ipa_sw = -1.4594e-11, idrv_sw = -1.4736e-07, ibias_sw = -2.8267e-10, ipa_lin = -1.4605e-11, idrv_lin = -1.4827e-07, ibias_lin = -3.2689e-10, ioff_sw_ua = 0.14766, ioff_lin_ua = 0.14861, ioff_ua = 0.14861 |
-| stab | fast_hot_low | 23 | pm_pre1_deg = 88.331, pm_pre2_deg = 102.11, pm_drv1_deg = 90.683, pm_drv2_deg = 100.43, pm_deg = 88.331 |
-| stab | slow_hot_low_rc | 22 | pm_pre1_deg = 75.452, pm_pre2_deg = 101.02, pm_drv1_deg = 78.203, pm_drv2_deg = 105.41, pm_deg = 75.452 |
-| stab | slow_cold_low_rc | 22 | pm_pre1_deg = 72.77, pm_pre2_deg = 100.82, pm_drv1_deg = 87.816, pm_drv2_deg = 108.07, pm_deg = 72.77 |
-| stab | fast_cold_high_rc | 28 | pm_pre1_deg = 92.303, pm_pre2_deg = 100.19, pm_drv1_deg = 89.851, pm_drv2_deg = 90.331, pm_deg = 89.851 |
-| ref | fast_hot_low | 22 | p_ramp = 1.3831e-05, n_ramp = 1.3661e-05, p_en = 1.3831e-05, n_en = 1.3661e-05, iref_p_ua = 13.831, iref_n_ua = 13.661, iref_p_en_ua = 13.831, iref_n_en_ua = 13.661, settle_ramp_us = 0.69, settle_en_us = 2.1154, settle_us = 2.1154 |
-| ref | slow_hot_low_rc | 18 | p_ramp = 1.5747e-05, n_ramp = 1.5411e-05, p_en = 1.5747e-05, n_en = 1.5411e-05, iref_p_ua = 15.747, iref_n_ua = 15.411, iref_p_en_ua = 15.747, iref_n_en_ua = 15.411, settle_ramp_us = 0.45, settle_en_us = 0.9719, settle_us = 0.9719 |
-| ref | slow_cold_low_rc | 19 | p_ramp = 1.0586e-05, n_ramp = 1.0517e-05, p_en = 1.0586e-05, n_en = 1.0517e-05, iref_p_ua = 10.586, iref_n_ua = 10.517, iref_p_en_ua = 10.586, iref_n_en_ua = 10.517, settle_ramp_us = 0, settle_en_us = 1.9419, settle_us = 1.9419 |
-| ref | fast_cold_high_rc | 19 | p_ramp = 5.9771e-06, n_ramp = 6.0146e-06, p_en = 5.9771e-06, n_en = 6.0146e-06, iref_p_ua = 5.9771, iref_n_ua = 6.0146, iref_p_en_ua = 5.9771, iref_n_en_ua = 6.0146, settle_ramp_us = 0, settle_en_us = 2.651, settle_us = 2.651 |
-| sw | fast_hot_low | 200 | vds_peak_v = 3.522, pout_dbm = 15.977, eff_pct = 45.605, pae_pct = 24.343, pdc_mw = 158.58, ibias_ua = 142.12, pss_error_db = 0.00055222, duty_pct = 50.023, vds_on_v = 0.48602, idle_vpa_ma = 29.855, idle_vdrv_ma = 15.055, idle_vbias_ma = 0.14077 |
-| sw | slow_hot_low_rc | 218 | vds_peak_v = 3.1505, pout_dbm = 14.582, eff_pct = 39.198, pae_pct = 22.689, pdc_mw = 122.19, ibias_ua = 147.28, pss_error_db = 0.00061097, duty_pct = 45.77, vds_on_v = 0.69904, idle_vpa_ma = 28.747, idle_vdrv_ma = 8.2457, idle_vbias_ma = 0.14661 |
-| sw | slow_cold_low_rc | 196 | vds_peak_v = 3.5783, pout_dbm = 15.964, eff_pct = 45.866, pae_pct = 28.474, pdc_mw = 135.13, ibias_ua = 82.265, pss_error_db = 0.00050876, duty_pct = 45.862, vds_on_v = 0.57879, idle_vpa_ma = 7.3423, idle_vdrv_ma = 4.5741, idle_vbias_ma = 0.08124 |
-| sw | fast_cold_high_rc | 199 | vds_peak_v = 4.2594, pout_dbm = 18.12, eff_pct = 52.245, pae_pct = 26.638, pdc_mw = 239.72, ibias_ua = 62.636, pss_error_db = 0.00049563, duty_pct = 51.212, vds_on_v = 0.81853, idle_vpa_ma = 14.221, idle_vdrv_ma = 28.956, idle_vbias_ma = 0.061649 |
+| switch_ron | fast_cold_high_rc | 27 | gate_rest_v = 0.99, bias_v = 0.99, gate_high_v = 1.7967, idrain = -0.10751, ron_ohm = 0.46508 |
+| drv_edge | fast_hot_low | 26 | drv_rise_ps = 115.96, drv_fall_ps = 101.2, drv_duty_pct = 48.218 |
+| drv_edge | slow_hot_low_rc | 25 | **failed** (drv_edge at slow_hot_low_rc: unreadable figure 'the measure rise_high': row drv_fall, not measured: 1 of 1 runs gave no value: at slow_hot_low_rc, the measure rise_high, fall_high, fall_middle, fall_low, next_middle found nothing, and other figures rest on it; see build/crossings/slow_hot_low_rc/drv_edge/spec/drv_edge/slow_hot_low_rc/run.log / Not a sign-off. Extracted netlists; runs in build/crossings/slow_hot_low_rc/drv_edge/spec) |
+| drv_edge | slow_cold_low_rc | 28 | drv_rise_ps = 140.32, drv_fall_ps = 109.34, drv_duty_pct = 44.621 |
+| drv_edge | fast_cold_high_rc | 29 | drv_rise_ps = 65.088, drv_fall_ps = 58.7, drv_duty_pct = 50.897 |
+| off | fast_hot_low | 28 | ipa_sw = -1.3256e-07, idrv_sw = -0.00011605, ibias_sw = -1.451e-07, ipa_lin = -1.3256e-07, idrv_lin = -0.00011605, ibias_lin = -1.6465e-07, ioff_sw_ua = 116.33, ioff_lin_ua = 116.35, ioff_ua = 116.35 |
+| off | slow_hot_low_rc | 32 | ipa_sw = -2.9942e-08, idrv_sw = -1.5376e-06, ibias_sw = -3.29e-09, ipa_lin = -2.9942e-08, idrv_lin = -1.5392e-06, ibias_lin = -3.9704e-09, ioff_sw_ua = 1.5708, ioff_lin_ua = 1.5731, ioff_ua = 1.5731 |
+| off | slow_cold_low_rc | 29 | ipa_sw = -2.4657e-12, idrv_sw = -1.5834e-10, ibias_sw = -4.8173e-11, ipa_lin = -2.4657e-12, idrv_lin = -1.2224e-09, ibias_lin = -4.8264e-11, ioff_sw_ua = 0.00020898, ioff_lin_ua = 0.0012731, ioff_ua = 0.0012731 |
+| off | fast_cold_high_rc | 28 | ipa_sw = -1.458e-11, idrv_sw = -1.4736e-07, ibias_sw = -2.8267e-10, ipa_lin = -1.4598e-11, idrv_lin = -1.4827e-07, ibias_lin = -3.2688e-10, ioff_sw_ua = 0.14766, ioff_lin_ua = 0.14861, ioff_ua = 0.14861 |
+| stab | fast_hot_low | 27 | pm_pre1_deg = 88.331, pm_pre2_deg = 102.11, pm_drv1_deg = 90.692, pm_drv2_deg = 100.55, pm_deg = 88.331 |
+| stab | slow_hot_low_rc | 28 | pm_pre1_deg = 75.452, pm_pre2_deg = 101.02, pm_drv1_deg = 78.169, pm_drv2_deg = 105.42, pm_deg = 75.452 |
+| stab | slow_cold_low_rc | 31 | pm_pre1_deg = 72.77, pm_pre2_deg = 100.82, pm_drv1_deg = 87.868, pm_drv2_deg = 108.07, pm_deg = 72.77 |
+| stab | fast_cold_high_rc | 30 | pm_pre1_deg = 92.303, pm_pre2_deg = 100.19, pm_drv1_deg = 89.733, pm_drv2_deg = 90.572, pm_deg = 89.733 |
+| ref | fast_hot_low | 23 | p_ramp = 1.3831e-05, n_ramp = 1.3661e-05, p_en = 1.3831e-05, n_en = 1.3661e-05, iref_p_ua = 13.831, iref_n_ua = 13.661, iref_p_en_ua = 13.831, iref_n_en_ua = 13.661, settle_ramp_us = 0.69, settle_en_us = 2.1204, settle_us = 2.1204 |
+| ref | slow_hot_low_rc | 23 | p_ramp = 1.5747e-05, n_ramp = 1.5411e-05, p_en = 1.5747e-05, n_en = 1.5411e-05, iref_p_ua = 15.747, iref_n_ua = 15.411, iref_p_en_ua = 15.747, iref_n_en_ua = 15.411, settle_ramp_us = 0.45, settle_en_us = 0.97342, settle_us = 0.97342 |
+| ref | slow_cold_low_rc | 23 | p_ramp = 1.0586e-05, n_ramp = 1.0517e-05, p_en = 1.0586e-05, n_en = 1.0517e-05, iref_p_ua = 10.586, iref_n_ua = 10.517, iref_p_en_ua = 10.586, iref_n_en_ua = 10.517, settle_ramp_us = 0, settle_en_us = 1.9474, settle_us = 1.9474 |
+| ref | fast_cold_high_rc | 21 | p_ramp = 5.9771e-06, n_ramp = 6.0146e-06, p_en = 5.9771e-06, n_en = 6.0146e-06, iref_p_ua = 5.9771, iref_n_ua = 6.0146, iref_p_en_ua = 5.9771, iref_n_en_ua = 6.0146, settle_ramp_us = 0, settle_en_us = 2.6519, settle_us = 2.6519 |
+| sw | fast_hot_low | 172 | vds_peak_v = 3.4332, pout_dbm = 17.223, eff_pct = 54.919, pae_pct = 30.712, pdc_mw = 168.54, ibias_ua = 143.24, pss_error_db = 0.00096406, duty_pct = 52.081, vds_on_v = 0.72567, idle_vpa_ma = 61.09, idle_vdrv_ma = 15.055, idle_vbias_ma = 0.14122 |
+| sw | slow_hot_low_rc | 167 | vds_peak_v = 2.9864, pout_dbm = 15.319, eff_pct = 44.938, pae_pct = 26.447, pdc_mw = 124.92, ibias_ua = 139.28, pss_error_db = 0.0010138, duty_pct = 48.605, vds_on_v = 0.95889, idle_vpa_ma = 43.253, idle_vdrv_ma = 8.2457, idle_vbias_ma = 0.1382 |
+| sw | slow_cold_low_rc | 178 | vds_peak_v = 3.4503, pout_dbm = 16.747, eff_pct = 53.509, pae_pct = 33.675, pdc_mw = 137.44, ibias_ua = 75.293, pss_error_db = 0.00022024, duty_pct = 46.593, vds_on_v = 0.93768, idle_vpa_ma = 10.027, idle_vdrv_ma = 4.5741, idle_vbias_ma = 0.074746 |
+| sw | fast_cold_high_rc | 172 | vds_peak_v = 4.2139, pout_dbm = 19.471, eff_pct = 62.234, pae_pct = 33.877, pdc_mw = 258.4, ibias_ua = 61.187, pss_error_db = 0.00010115, duty_pct = 51.852, vds_on_v = 1.0203, idle_vpa_ma = 33.643, idle_vdrv_ma = 28.956, idle_vbias_ma = 0.061973 |
 
-The 28 runs took 22.1 minutes of wall time, one after another on one core.
+The 28 runs took 20.9 minutes of wall time, one after another on one core.
