@@ -18,7 +18,7 @@ Drain shunt too small
 Pout at slow_hot with an ideal drive
    The same probe gave 15.6 to 16.0 dBm at slow_hot across 868 and 915 MHz, against 17.0 dBm
    in the plan's budget, while R_on there is 1.0 ohm at a 1.5 V gate, so R / R_on is about 17.
-   This is not fixed yet and stands in the pending list with the ``sw`` figures.
+   The moved Class-E point below (Pout and PAE at the slow corners, attempt 6) closed it.
 
 Simulation time of the switched-mode bench
    A 2 ps time step made one ``sw`` run take 7 minutes. A 5 ps step gave the same Pout within
@@ -58,8 +58,11 @@ CI time with the EN-rise bench
    The model bench and its shunt fault then took the run of commit 5def49a to 31 minutes
    22 seconds, over the 30 minutes aimed for: the faults group alone took 246 s, since the fault
    redraws and extracts the switch in a copy and reruns the ``model`` bench, whose ``sw`` deck is
-   most of its 3 minutes 46 seconds, and ``enrise`` started about 16 minutes in. This is not
-   fixed.
+   most of its 3 minutes 46 seconds, and ``enrise`` started about 16 minutes in. ``sw`` now
+   runs 600 ns, which the loaded Q of 0.5 allows (``benches/sw.sp``). The clean-clone CI run of
+   commit 552e55c took 31 minutes 21 seconds, with two probe runs and a crossing run sharing its
+   cores for about its first 15 minutes (first ``sw`` wave 4.1 to 4.5 minutes, second 2.4 to 3.1),
+   so the 30 minutes are not yet shown.
 
 Drain overstress after an abrupt RF stop
    ``signoff sim signoff/lirem.toml seq --corner tt`` gave a drain peak of 6.40 V (limit 5.5 V).
