@@ -329,7 +329,7 @@ Timing rules
 Raise EN before the RF burst starts and drop it after the burst ends. After EN rises the bias
 settles within about 2.5 us, and the driver holds DRV low for a fixed release delay, so RF that
 arrives earlier drives nothing. The release delay was 2.5 us at fast_cold, 3.4 us at tt, 4.0 us at
-slow_cold and 4.6 us at slow_hot (``enrise`` bench, clean-clone CI run of commit 5def49a). For full
+slow_cold and 4.6 us at slow_hot (``enrise`` bench, clean-clone CI run of commit 552e55c). For full
 output from the first cycle, start the burst at least 5 us after EN rises. A burst that starts
 50 ns after EN, or stops abruptly and restarts, keeps the drain within 5.5 V at VPA = 1.4 V (the
 ``enrise`` and ``seq`` rows above).
@@ -337,7 +337,7 @@ output from the first cycle, start the burst at least 5 us after EN rises. A bur
 Change MODE only while EN is low. A MODE change with EN high and no RF lifts the gate bias by the
 coupled step of DRV and lets the DC-feed current grow.
 
-With EN high and no RF the switch gate rests at VG and the switch draws an idle current (22.8 mA
+With EN high and no RF the switch gate rests at VG and the switch draws an idle current (50.8 mA
 from VPA at tt, 915 MHz, ``sw`` bench in the same CI run). With EN low the macro draws leakage only, at most 10 uA in either
 mode (the off-state current above).
 
@@ -346,7 +346,7 @@ Typical curves
 
 The curves are made by ``doc/plots.py`` (``make plots``) from the runs of a ``signoff run
 signoff/lirem.toml``: the ``sw`` runs at tt and the ``model`` bench at tt. The ones below come
-from the clean-clone CI run of commit 5def49a, and each PNG names its input runs in its Software
+from the clean-clone CI run of commit 552e55c, and each PNG names its input runs in its Software
 text field.
 
 .. figure:: img/lirem_waveforms.png
@@ -392,7 +392,7 @@ Layout
 
 The switch stage, the last two driver stages and the bias mirror are drawn, each by a Magic
 script in ``layout/`` built with ``make layout``. The reference, the predriver and the application
-network are not drawn. Areas are from the clean-clone CI run of commit 5def49a.
+network are not drawn. Areas are from the clean-clone CI run of commit 552e55c.
 
 .. list-table::
    :header-rows: 1
