@@ -12,8 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "tune"))
+sys.path.insert(0, str(ROOT))
 import crossings  # noqa: E402
 import strap  # noqa: E402
+from model.macro import settled_rloss  # noqa: E402
 
 DRAWN = {"fingers": 280, "cc": 33, "units": 2, "shift": 85}
 FINGER_WIDTH = 25.0
@@ -33,25 +35,12 @@ STRAP = ".include benches/strap.sp\n"
 
 
 def rloss_for(qloaded, rmatch, f0):
-    """Loss resistance that the series resonator is sized for: its own Q = 20 losses and the match's."""
-    w0 = 2 * math.pi * f0
-    qmatch = math.sqrt(RLOAD / rmatch - 1)
-    cm = qmatch / (w0 * RLOAD)
-    lmatch = qmatch * rmatch / w0
+    """Loss resistance that the series resonator is sized for: its own Q = 20 losses and the match's.
 
-    # the lossy shunt arm against the load, seen through the match inductance
-    arm = 1 / (1j * w0 * cm) + 1 / (w0 * cm * QPASS)
-    port = 1 / (1 / arm + 1 / RLOAD)
-    rloss = 0.0
-    for _ in range(50):
-        lres = qloaded * (rmatch + rloss) / w0
-        lser = lres + lmatch
-        series = w0 * lres / QPASS + w0 * lser / QPASS
-        updated = series + port.real - rmatch
-        if abs(updated - rloss) < 1e-9:
-            break
-        rloss = updated
-    return rloss
+    The DC feed takes no part in the series branch; the model's network only needs a value for it.
+    """
+    return settled_rloss({"f0_hz": f0, "qpass": QPASS, "qloaded": qloaded, "rmatch_ohm": rmatch, "rload_ohm": RLOAD,
+                          "ldc_h": 2.3e-9})
 
 
 def variant_name(point):
