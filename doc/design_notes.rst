@@ -61,8 +61,10 @@ CI time with the EN-rise bench
    most of its 3 minutes 46 seconds, and ``enrise`` started about 16 minutes in. ``sw`` now
    runs 600 ns, which the loaded Q of 0.5 allows (``benches/sw.sp``). The clean-clone CI run of
    commit 552e55c took 31 minutes 21 seconds, with two probe runs and a crossing run sharing its
-   cores for about its first 15 minutes (first ``sw`` wave 4.1 to 4.5 minutes, second 2.4 to 3.1),
-   so the 30 minutes are not yet shown.
+   cores for about its first 15 minutes (first ``sw`` wave 4.1 to 4.5 minutes, second 2.4 to 3.1).
+   A second run, of commit ec73b55 and alone on the machine, took 33 minutes 13 seconds with every
+   run 10 to 20% slower, so the 30 minutes are not met. ``enrise``, the long pole, still starts
+   about 15 minutes into the spec group.
 
 Drain overstress after an abrupt RF stop
    ``signoff sim signoff/lirem.toml seq --corner tt`` gave a drain peak of 6.40 V (limit 5.5 V).

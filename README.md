@@ -123,6 +123,11 @@ over the 30 minutes aimed for. It did not have the machine to itself: two probe 
 worktree and one crossing run shared the cores for about its first 15 minutes, and the first wave
 of `sw` runs took 4.1 to 4.5 minutes against 2.4 to 3.1 minutes for the second. `make signoff`
 runs the four configurations at once. The macro's spec group took 1609 s and its faults 190 s.
+A second clean-clone run, of commit ec73b55 (only documents, device comments and the pending list
+changed), had the machine to itself and still took 33 minutes 13 seconds (spec group 1680 s,
+faults 217 s): every run in it was 10 to 20% slower than in the first, the first `sw` wave 3.6 to
+4.0 minutes, `seq` 12.6 to 13.7 minutes and `enrise` 8.8 to 12.5 minutes, starting 14.7 minutes
+into the spec group. The 30 minutes are therefore not met.
 Signoff starts the runs in the order of the rows that use them, so the four `enrise` runs, whose
 row is the project's own, started about 14.6 minutes into the spec group and the last of them
 ended at its end. The times below are wall times of single runs inside that CI run, from each
