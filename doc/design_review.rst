@@ -213,7 +213,7 @@ that covers it. No limit was eased for any of them.
      - CI took 31 min 22 s against the 30 minutes aimed for.
      - medium
      - ``sw`` runs 600 instead of 800 ns, which the lower loaded Q allows (0.01 dB or less), and
-       its 16 runs and the model bench's copy shrink by a quarter. Not yet shown: the clean-clone
+       its 16 runs and the model bench's copy shrink by a quarter. Not met: the clean-clone
        CI run of commit 552e55c took 31 min 21 s while other runs shared its cores for about
        15 minutes, and a second one of commit ec73b55, alone on the machine, 33 min 13 s. Open.
      - The clean-clone CI time in the README's CPU table.
