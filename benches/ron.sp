@@ -43,10 +43,13 @@ set num_threads=1
 option method=gear maxord=2 reltol=1e-3
 
 * find the gate high level: mean gate voltage while DRV is high, last ten cycles
-tran 5p 400n 0
+* 10 ps steps: against 5 ps, the gate level within 1.3 mV and the ratio within 0.03 at slow_hot
+* and tt, in 35% less time
+let dt = 10e-12
+tran $&dt 400n 0
 linearize v(xpa.drv) v(xpa.xswitch.gate)
 let last = length(time) - 1
-let first = last - floor(10 / (870e6 * 5e-12))
+let first = last - floor(10 / (870e6 * dt))
 let drv_window = v(xpa.drv)[$&first,$&last]
 let gate_window = v(xpa.xswitch.gate)[$&first,$&last]
 let drv_high = drv_window gt (vecmax(drv_window) + vecmin(drv_window)) / 2

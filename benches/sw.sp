@@ -35,7 +35,10 @@ set num_threads=1
 option method=gear maxord=2 reltol=1e-3
 * 600 ns: with the network's loaded Q of 0.5 an 800 ns run moves Pout by 0.01 dB or less and
 * PAE by 0.03 points or less (slow_hot, tt and fast_cold at 915 MHz).
-tran 5p 600n
+* 10 ps steps: against 5 ps, 0.006 dB, 0.02 points of PAE and 3 mV of peak at slow_hot 915 MHz,
+* in 38% less time. 20 ps moved PAE by 0.19 points.
+let dt = 10e-12
+tran $&dt 600n
 
 * drain peak over the whole run
 let vds_peak_v = vecmax(v(drain))
@@ -46,8 +49,8 @@ linearize v(rfout) v(drain) v(xpa.xswitch.gate) v(xpa.vrep) v(vpa_src) v(vdrv_sr
 set uniform = $curplot
 
 * write the idle stretch before the RF, 10 to 45 ns
-let first = floor(10e-9 / 5e-12)
-let last = floor(45e-9 / 5e-12)
+let first = floor(10e-9 / dt)
+let last = floor(45e-9 / dt)
 let cut_time = time[$&first,$&last]
 let cut_rfout = rfout[$&first,$&last]
 let cut_vpa_v = vpa_src[$&first,$&last]
@@ -72,7 +75,7 @@ wrdata sw_idle.txt fcol rfout vpa_v vpa_i vdrv_v vdrv_i vbias_v vbias_i
 * write the last twenty cycles
 setplot $uniform
 let last = length(time) - 1
-let first = last - floor(20 / (const.fc * 5e-12)) - 2
+let first = last - floor(20 / (const.fc * dt)) - 2
 let cut_time = time[$&first,$&last]
 let cut_rfout = rfout[$&first,$&last]
 let cut_vpa_v = vpa_src[$&first,$&last]
