@@ -11,6 +11,7 @@ CYCLES_PER_WINDOW = 10
 RAILS = ("vpa", "vdrv", "vbias")
 SWITCHED_COLUMNS = ["fc", "rfout"] + [f"{rail}_{part}" for rail in RAILS for part in ("v", "i")]
 STEADY_COLUMNS = SWITCHED_COLUMNS + ["drain", "gate", "vrep"]
+RAMP_COLUMNS = ["envelope", "rfout"]
 
 
 class MeasureError(Exception):
@@ -152,6 +153,62 @@ def linear_figures(data, frequency, load, available_dbm):
     }
 
 
+def cycle_levels(data, frequency, load, source):
+    """Available input and output fundamental power in dBm for each whole RF cycle of a ramp.
+
+    envelope is the source's open-circuit amplitude, so a cycle's available power is the mean of
+    its square over 8 times the source resistance.
+    """
+    time = data["time"]
+    period = 1 / frequency
+    count = int(math.floor((time[-1] - time[0]) * frequency + 1e-6))
+    if count < 2:
+        raise MeasureError(f"the ramp holds {count} whole cycles")
+    inputs = np.empty(count)
+    outputs = np.empty(count)
+    for index in range(count):
+        start = time[0] + index * period
+        stop = start + period
+        inputs[index] = dbm(mean_over(time, data["envelope"] ** 2, start, stop) / (8 * source))
+        outputs[index] = dbm(fundamental_power(time, data["rfout"], frequency, load, start, stop))
+    return inputs, outputs
+
+
+def compression_point(input_dbm, output_dbm, reference_gain_db, drop_db=1.0):
+    """Input and output level in dBm where the gain first falls drop_db below the reference.
+
+    The samples may come in any order. The crossing is interpolated in dB between the two
+    neighbouring input levels.
+    """
+    levels = np.asarray(input_dbm, dtype=float)
+    outputs = np.asarray(output_dbm, dtype=float)
+    if levels.ndim != 1 or levels.shape != outputs.shape or len(levels) < 2:
+        raise MeasureError(f"{levels.shape} input levels against {outputs.shape} output levels")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(outputs))):
+        raise MeasureError("non-finite power levels")
+
+    # sort by input level
+    order = np.argsort(levels, kind="stable")
+    levels = levels[order]
+    outputs = outputs[order]
+    compression = reference_gain_db - (outputs - levels)
+
+    # find the first level past the drop
+    beyond = np.nonzero(compression >= drop_db)[0]
+    if len(beyond) == 0:
+        raise MeasureError(f"no {drop_db:g} dB compression: up to {levels[-1]:.4g} dBm available the gain "
+                           f"falls at most {compression.max():.3g} dB below {reference_gain_db:.4g} dB")
+    first = beyond[0]
+    if first == 0:
+        raise MeasureError(f"already {compression[0]:.3g} dB compressed at the lowest level, {levels[0]:.4g} dBm")
+
+    # interpolate between the neighbours
+    fraction = (drop_db - compression[first - 1]) / (compression[first] - compression[first - 1])
+    input_level = levels[first - 1] + fraction * (levels[first] - levels[first - 1])
+    output_level = outputs[first - 1] + fraction * (outputs[first] - outputs[first - 1])
+    return float(input_level), float(output_level)
+
+
 def print_figures(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -171,6 +228,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["sw", "lin"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--load", type=float, default=50.0)
+    parser.add_argument("--source", type=float, default=50.0, help="RF source resistance of lin's ramp")
     parser.add_argument("--available-dbm", type=float, required=True)
     parser.add_argument("--steady-only", action="store_true", help="sw without the idle stretch (the tune sweep)")
     args = parser.parse_args(argv)
@@ -186,7 +244,12 @@ def main(argv=None):
                 figures.update(idle_figures(idle, idle["time"][0], idle["time"][-1]))
         else:
             steady = read_columns(os.path.join(args.folder, "lin_steady.txt"), ["fc", "rfout"])
-            figures = linear_figures(steady, frequency_of(steady), args.load, args.available_dbm)
+            frequency = frequency_of(steady)
+            figures = linear_figures(steady, frequency, args.load, args.available_dbm)
+            ramp = read_columns(os.path.join(args.folder, "lin_ramp.txt"), RAMP_COLUMNS)
+            inputs, outputs = cycle_levels(ramp, frequency, args.load, args.source)
+            input_level, output_level = compression_point(inputs, outputs, figures["gain_db"])
+            figures.update({"op1db_dbm": output_level, "ip1db_dbm": input_level})
         print_figures(figures)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -183,3 +183,92 @@ def test_time_running_backwards_fails(tmp_path):
     data["time"] = data["time"][::-1].copy()
     write_table(tmp_path / "lin_steady.txt", data, ["fc", "rfout"])
     assert measure.main(["lin", "--folder", str(tmp_path), "--available-dbm", "-20"]) == 1
+
+
+def rapp(input_dbm, gain_db=20.0, saturation_dbm=10.0):
+    """Output in dBm of a Rapp limiter of smoothness 2 in power terms."""
+    small_signal = 10 ** ((input_dbm + gain_db - saturation_dbm) / 10)
+    return input_dbm + gain_db - 5 * np.log10(1 + small_signal**2)
+
+
+def rapp_point(compression_db, gain_db=20.0, saturation_dbm=10.0):
+    """Input and output in dBm where the limiter is compression_db below its small-signal gain."""
+    small_signal = math.sqrt(10 ** (compression_db / 5) - 1)
+    input_dbm = 10 * math.log10(small_signal) + saturation_dbm - gain_db
+    return input_dbm, input_dbm + gain_db - compression_db
+
+
+def test_compression_of_a_known_limiter():
+    levels = np.arange(-30, 10.01, 0.25)
+    assert measure.compression_point(levels, rapp(levels), 20.0) == pytest.approx(rapp_point(1.0), abs=0.02)
+
+
+def test_compression_in_both_orders():
+    levels = np.arange(-30, 10.01, 0.25)
+    rising = measure.compression_point(levels, rapp(levels), 20.0)
+    falling = measure.compression_point(levels[::-1], rapp(levels[::-1]), 20.0)
+    shuffled = np.random.default_rng(1).permutation(len(levels))
+    mixed = measure.compression_point(levels[shuffled], rapp(levels[shuffled]), 20.0)
+    assert falling == pytest.approx(rising, abs=1e-9)
+    assert mixed == pytest.approx(rising, abs=1e-9)
+
+
+def test_compression_follows_the_reference_gain():
+    levels = np.arange(-30, 10.01, 0.25)
+    # 1 dB below a 19 dB reference is 2 dB below the limiter's small-signal gain
+    assert measure.compression_point(levels, rapp(levels), 19.0) == pytest.approx(rapp_point(2.0), abs=0.02)
+
+
+def test_no_compression_fails():
+    levels = np.arange(-30, -15.01, 0.25)
+    with pytest.raises(measure.MeasureError, match="no 1 dB compression"):
+        measure.compression_point(levels, rapp(levels), 20.0)
+
+
+def ramp_record(cycles=200, first_dbm=-20.0, top_dbm=10.0):
+    """Source amplitude rising linear in dB and the limiter's output into 50 ohm."""
+    time = np.arange(0, cycles / FC + STEP / 2, STEP)
+    level = first_dbm + (top_dbm - first_dbm) * time / time[-1]
+    envelope = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+    amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (rapp(level) / 10))
+    return {"time": time, "envelope": envelope, "rfout": amplitude * np.sin(2 * math.pi * FC * time)}
+
+
+def write_linear_files(folder, ramp):
+    steady_amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (rapp(-20.0) / 10))
+    steady = record({"fc": lambda t: FC, "rfout": lambda t: steady_amplitude * np.sin(2 * math.pi * FC * t)})
+    write_table(folder / "lin_steady.txt", steady, ["fc", "rfout"])
+    write_table(folder / "lin_ramp.txt", ramp, measure.RAMP_COLUMNS)
+
+
+def test_command_prints_compression(tmp_path, capsys):
+    write_linear_files(tmp_path, ramp_record())
+    assert measure.main(["lin", "--folder", str(tmp_path), "--available-dbm", "-20"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the -20 dBm reference already sits 0.02 dB into compression
+    reference = rapp(-20.0) + 20.0
+    input_level, output_level = rapp_point(1.0 + 20.0 - reference)
+    assert float(printed["gain_db"]) == pytest.approx(reference, abs=0.01)
+    assert float(printed["ip1db_dbm"]) == pytest.approx(input_level, abs=0.05)
+    assert float(printed["op1db_dbm"]) == pytest.approx(output_level, abs=0.05)
+
+
+def test_ramp_that_never_compresses_fails(tmp_path, capsys):
+    write_linear_files(tmp_path, ramp_record(top_dbm=-15.0))
+    assert measure.main(["lin", "--folder", str(tmp_path), "--available-dbm", "-20"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no 1 dB compression" in captured.err
+
+
+def test_missing_ramp_fails(tmp_path):
+    write_linear_files(tmp_path, ramp_record())
+    (tmp_path / "lin_ramp.txt").unlink()
+    assert measure.main(["lin", "--folder", str(tmp_path), "--available-dbm", "-20"]) == 1
+
+
+def test_garbled_ramp_fails(tmp_path):
+    write_linear_files(tmp_path, ramp_record())
+    lines = (tmp_path / "lin_ramp.txt").read_text().splitlines()
+    lines[len(lines) // 2] = "1.1e-10 0.2 garbled"
+    (tmp_path / "lin_ramp.txt").write_text("\n".join(lines))
+    assert measure.main(["lin", "--folder", str(tmp_path), "--available-dbm", "-20"]) == 1
