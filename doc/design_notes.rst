@@ -626,6 +626,57 @@ Output power flatness
    resonator's loaded Q of 2. With the loaded Q of 0.5 chosen for slow_hot, ``signoff sim
    signoff/lirem.toml model --corner tt`` gives 0.60 dB, and the stretch row is met.
 
+Linear-mode compression
+-----------------------
+
+The ``lin`` bench drives the macro at -20 dBm available from 50 ohm at 900 MHz until 800 ns and
+takes the gain and settling error from the last twenty cycles before 800 ns. From there the
+available input rises linear in dB to +10 dBm at 10 dB per 100 ns, and the deck writes the output
+voltage and the source's open-circuit amplitude over the ramp on a uniform 10 ps grid
+(``lin_ramp.txt``). ``benches/measure.py lin`` cuts the ramp into whole RF cycles. In each cycle the
+available power is the mean square of that amplitude over 8 times the source resistance, and the
+output power is the fundamental into the 50 ohm load. ``op1db_dbm`` is the output power at which the
+gain first falls 1 dB below the -20 dBm gain, interpolated in dB between neighbouring cycles, and
+``ip1db_dbm`` is the available input there. A ramp that never compresses by 1 dB fails the bench
+without a figure.
+
+The step, the length of the -20 dBm segment and the ramp rate were chosen from the runs below. The
+first two are ``signoff sim signoff/lirem.toml lin`` on the deck of commit 154cc61, before the ramp
+was added (5 ps, 800 ns). The others are copies of the new deck in a scratch configuration, run with
+``signoff sim`` at the corner given, two at a time. The switch stage, the driver and the mirror come
+from their extracted layouts and the reference and predriver from their schematics. The wall time is
+that of the ngspice run, from the time stamps in its run folder.
+
+=========================  =========  =======  ========  =========  =========  =========
+Deck                       Corner     Gain     Settling  op1db      ip1db      Wall time
+                                      (dB)     (dB)      (dBm)      (dBm)      (s)
+=========================  =========  =======  ========  =========  =========  =========
+5 ps, no ramp              tt         25.164   0.0008    none       none       197
+5 ps, no ramp              slow_cold  19.079   0.0068    none       none       198
+5 ps, 10 dB per 100 ns     tt         25.164   0.0008    5.336      -18.828    233
+10 ps, 10 dB per 100 ns    tt         25.151   0.0016    5.323      -18.829    120
+10 ps, 5 dB per 100 ns     tt         25.151   0.0016    5.306      -18.846    170
+10 ps, 10 dB per 100 ns    slow_cold  19.064   0.0076    -0.897     -18.961    136
+=========================  =========  =======  ========  =========  =========  =========
+
+Adding the ramp left the -20 dBm figures unchanged at 5 ps. At 10 ps the gain moves by 0.013 dB at
+tt and 0.015 dB at slow_cold, and the settling error by less than 0.001 dB, so the deck runs at
+10 ps. The slower ramp moves op1db by only 0.017 dB, so the lag of the gate bias network (about
+22 ns) does not matter at 10 dB per 100 ns, and the ramp runs at that rate. The -20 dBm segment
+stays 800 ns long. Cut from the full 10 ps records, the gain at slow_cold ends 0.033 dB low at
+750 ns and 0.077 dB low at 700 ns, while at tt 600 ns would still do (0.017 dB). With the ramp, the
+bench takes 120 s at tt against 197 s before.
+
+Output limited near the -20 dBm level
+   ``signoff sim signoff/lirem.toml lin --corner tt,slow_hot,slow_cold,fast_cold -j 2`` gives
+   op1db = 5.32 dBm at tt, -0.43 dBm at slow_hot, -0.90 dBm at slow_cold and 9.43 dBm at fast_cold
+   (extracted switch, driver and mirror), so ``lin_op1db`` (at least 12 dBm) is missed at every
+   corner. The input compresses the gain by 1 dB at -18.7 to -19.0 dBm available, only about 1 dB
+   above the reference level, and at +10 dBm the gain is 27 to 29 dB below the reference, with the
+   output at 6.3 dBm (tt), 0.6 dBm (slow_hot), 1.3 dBm (slow_cold) and 11.6 dBm (fast_cold). The
+   drive chain already compresses at -20 dBm (see Linear chain compresses before the output stage),
+   so the output barely rises with the input. Not mended in this change.
+
 Crossing corners
 ----------------
 
