@@ -18,7 +18,7 @@ ven en 0 {vdd}
 vmode mode 0 0
 
 * drive chain with the loop ports joined as in the macro
-xpredrv vdrv 0 en rfin pre lirem_predrv
+xpredrv vdrv 0 en mode rfin pre lirem_predrv
 xdrv vdrv 0 en mode pre drv loop1 loop1 loop2 loop2 lirem_drv
 
 * switch with its gate held at mid-rail, on the application network into 50 ohm

@@ -44,7 +44,7 @@ vrf rf_emf 0 dc 0 ac 1
 rsource rf_emf rfin 50
 ven en 0 {vdd}
 vmode mode 0 {vdd}
-xpre vdrv 0 en rfin pre lirem_predrv
+xpre vdrv 0 en mode rfin pre lirem_predrv
 xdrv vdrv 0 en mode pre drv loop1 loop1 loop2 loop2 lirem_drv
 xchain 0 drv vg_chain 0 0 chain_drain lirem_switch
 vbias bias 0 {bias_v}

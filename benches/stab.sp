@@ -19,9 +19,9 @@ rsource source rfin 50
 ven en 0 {vdd}
 vmode mode 0 {vdd}
 xpre1 vdrv 0 en 0 rfin PG1 mid lirem_predrv_stage1
-xprefeedback1 mid PFB1 0 lirem_predrv_feedback1
+xprefeedback1 vdrv 0 en 0 mid PFB1 lirem_predrv_feedback1
 xpre2 vdrv 0 en mid PG2 pre lirem_predrv_stage2
-xprefeedback2 vdrv 0 en 0 pre PFB2 lirem_predrv_feedback2
+xprefeedback2 vdrv 0 en 0 en 0 pre PFB2 lirem_predrv_feedback2
 xdrv vdrv 0 en mode pre drv DFB1 DG1 DFB2 DG2 lirem_drv
 xswitch 0 drv vg 0 0 switch_drain lirem_switch
 rstrap switch_drain drain {rstrap} tc1={tcstrap}

@@ -125,21 +125,33 @@ xbp OUT GATE VDRV VDRV sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=45
 
 .subckt lirem_drv_stage2 VDRV VSS LIN SW SWR SWRB HOLD DRIVE GATE OUT FAST
 
-* feed the core
+* feed the core, linear mode only
 * The 214 ohm keeps this stage's feedback from shorting the output of the first stage. FAST is the
 * first stage's input, which the switched-mode pull-down below uses.
-xrs DRIVE GATE VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrs DRIVE RSER VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xlinn RSER LIN GATE VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12
++ ad=8.7 pd=63.48 as=10.15 ps=74.06
+xlinp RSER SW GATE VDRV sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24
++ ad=17.4 pd=127 as=18.85 ps=137.5
+
+* park the core's gate high, switched mode
+* The gate passes the 214 ohm and its transmission gate only in linear mode, so that MID does not
+* charge the core's 2.5 pF of gate every switched-mode cycle. Parked high, the core's pfet is off
+* and DRV does not charge the 1920 um enable's drains through it.
+xpark GATE LIN VDRV VDRV sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 pd=4.58 as=0.58 ps=4.58
 
 * amplify, LVT core, linear mode only
-* Its size sets the linear-mode gain into the switch gate and much of the linear-mode current.
-xp OUT GATE COREP VDRV sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=48
-+ ad=34.8 pd=253.9 as=36.25 ps=264.5
-xpen COREP SW VDRV VDRV sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96
-+ ad=69.6 pd=507.8 as=71.05 ps=518.4
-xn OUT GATE COREN VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16
-+ ad=11.6 pd=84.64 as=13.05 ps=95.22
-xnen COREN LIN VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
-+ ad=23.2 pd=169.3 as=24.65 ps=179.9
+* Its size sets the linear-mode gain into the switch gate, whose Miller-multiplied load is about
+* 13 ohm at 900 MHz, and much of the linear-mode current. Drawn as rows of 48 and 32 fingers.
+xp OUT GATE COREP VDRV sky130_fd_pr__pfet_01v8_lvt w=960 l=0.35 nf=192
++ ad=139.2 pd=1015.6 as=145 ps=1058
+xpen COREP SW VDRV VDRV sky130_fd_pr__pfet_01v8 w=1920 l=0.15 nf=384
++ ad=278.4 pd=2031.2 as=290 ps=2116
+xn OUT GATE COREN VSS sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=64
++ ad=46.4 pd=338.6 as=49.3 ps=359.7
+xnen COREN LIN VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=128
++ ad=92.8 pd=677.1 as=98.6 ps=719.4
 
 * pull DRV down, switched mode only, turning on late
 * Sized for about 115 ps edges on the coupled switch gate. Its gate is the NOR of FAST, the first

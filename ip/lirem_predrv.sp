@@ -34,11 +34,20 @@ xoutoff OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 
 .ends lirem_predrv_stage1
 
-.subckt lirem_predrv_feedback1 OUT GATE VSS
+.subckt lirem_predrv_feedback1 VDRV VSS LIN LINB OUT GATE
 
 * bias at the trip point, about 2.9 kohm
 * Short enough that the input relaxes within a few ns after an RF stop.
 xrf OUT GATE VSS sky130_fd_pr__res_high_po w=0.69 l=5
+
+* cut the gain in linear mode, about 175 ohm
+* The stage's gain falls from about 4.6 to 1.8, so that no stage clips before the switch stage
+* compresses.
+xrlin OUT TAPLIN VSS sky130_fd_pr__res_high_po w=5.73 l=2
+xlinn TAPLIN LIN GATE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
++ ad=2.9 pd=21.16 as=4.35 ps=31.74
+xlinp TAPLIN LINB GATE VDRV sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
++ ad=5.8 pd=42.32 as=7.25 ps=52.9
 
 .ends lirem_predrv_feedback1
 
@@ -67,7 +76,7 @@ cwire OUT VSS 30f
 
 .ends lirem_predrv_stage2
 
-.subckt lirem_predrv_feedback2 VDRV VSS ENDLY ENDLYB OUT GATE
+.subckt lirem_predrv_feedback2 VDRV VSS ENDLY ENDLYB LIN LINB OUT GATE
 
 * bias at the trip point, about 2.4 kohm
 * The series gate opens while the stage is held, so that the held gate draws no current through
@@ -78,9 +87,16 @@ xswn TAP ENDLY GATE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
 xswp TAP ENDLYB GATE VDRV sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
 + ad=5.8 pd=42.32 as=7.25 ps=52.9
 
+* cut the gain in linear mode, about 175 ohm
+xrlin OUT TAPLIN VSS sky130_fd_pr__res_high_po w=5.73 l=2
+xlinn TAPLIN LIN GATE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
++ ad=2.9 pd=21.16 as=4.35 ps=31.74
+xlinp TAPLIN LINB GATE VDRV sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
++ ad=5.8 pd=42.32 as=7.25 ps=52.9
+
 .ends lirem_predrv_feedback2
 
-.subckt lirem_predrv VDRV VSS EN RFIN PRE
+.subckt lirem_predrv VDRV VSS EN MODE RFIN PRE
 
 * invert EN
 xinvp ENB EN VDRV VDRV sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
@@ -88,9 +104,23 @@ xinvp ENB EN VDRV VDRV sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 xinvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 
+* decode linear mode, LIN = EN and MODE
+xlbpa LINB EN VDRV VDRV sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 pd=2.58 as=0.29 ps=2.58
+xlbpb LINB MODE VDRV VDRV sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 pd=2.58 as=0.29 ps=2.58
+xlbna LINB EN LSTACK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 pd=2.58 as=0.29 ps=2.58
+xlbnb LSTACK MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 pd=2.58 as=0.29 ps=2.58
+xlp LIN LINB VDRV VDRV sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 pd=4.58 as=0.58 ps=4.58
+xln LIN LINB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 pd=2.58 as=0.29 ps=2.58
+
 * first stage
 xstage1 VDRV VSS EN ENB RFIN GATE1 MID lirem_predrv_stage1
-xfeedback1 MID GATE1 VSS lirem_predrv_feedback1
+xfeedback1 VDRV VSS LIN LINB MID GATE1 lirem_predrv_feedback1
 
 * release the second stage 16 to 33 ns after EN rises
 * The first stage's output settles from high to its rest level in about 15 ns after EN rises (tt);
@@ -112,6 +142,6 @@ xb2n ENDLY ENRCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 
 * second stage
 xstage2 VDRV VSS ENDLY MID GATE2 PRE lirem_predrv_stage2
-xfeedback2 VDRV VSS ENDLY ENRCB PRE GATE2 lirem_predrv_feedback2
+xfeedback2 VDRV VSS ENDLY ENRCB LIN LINB PRE GATE2 lirem_predrv_feedback2
 
 .ends lirem_predrv

@@ -26,7 +26,7 @@ set ports {VDRV VSS EN MODE PRE DRV FB1 GATE1 FB2 GATE2}
 # mos: name model finger_width length fingers drain gate source [drain_bus source_bus]
 # res: name width length top bottom; mim: name width length top bottom [columns rows]
 # bank: name width length first last count, resistors in series
-# Devices split into rows (xbp, xbn, xpen, xtpp) are parallel copies of one schematic device.
+# Devices split into rows (xbp, xbn, xp2, xn2, xpen, xnen, xtpp) are parallel copies of one schematic device.
 set column_a {
     {bank xdlyr 0.35 200 EN ENRC 10}
     {mim xcb 30 30 PRE CBOT 3 3}
@@ -90,11 +90,24 @@ set column_d {
     {res xrf2 5.73 3.5 TAP2 FB2}
     {mos xtgp2 pfet_01v8_lvt 5 0.35 16 DRV SW TAP2}
     {mos xtgn2 nfet_01v8_lvt 5 0.15 8 DRV LIN TAP2}
-    {mos xp2 pfet_01v8_lvt 5 0.35 48 DRV GATE2 COREP 1.5 1.5}
+    {mos xp2a pfet_01v8_lvt 5 0.35 48 DRV GATE2 COREP 1.5 1.5}
+    {mos xp2b pfet_01v8_lvt 5 0.35 48 DRV GATE2 COREP 1.5 1.5}
+    {mos xp2c pfet_01v8_lvt 5 0.35 48 DRV GATE2 COREP 1.5 1.5}
+    {mos xp2d pfet_01v8_lvt 5 0.35 48 DRV GATE2 COREP 1.5 1.5}
     {mos xpena pfet_01v8 5 0.15 48 COREP SW VDRV 1.5 1.5}
     {mos xpenb pfet_01v8 5 0.15 48 COREP SW VDRV 1.5 1.5}
-    {mos xn2 nfet_01v8_lvt 5 0.15 16 DRV GATE2 COREN 1.5 1.5}
-    {mos xnen nfet_01v8 5 0.15 32 COREN LIN VSS 1.5 1.5}
+    {mos xpenc pfet_01v8 5 0.15 48 COREP SW VDRV 1.5 1.5}
+    {mos xpend pfet_01v8 5 0.15 48 COREP SW VDRV 1.5 1.5}
+    {mos xpene pfet_01v8 5 0.15 48 COREP SW VDRV 1.5 1.5}
+    {mos xpenf pfet_01v8 5 0.15 48 COREP SW VDRV 1.5 1.5}
+    {mos xpeng pfet_01v8 5 0.15 48 COREP SW VDRV 1.5 1.5}
+    {mos xpenh pfet_01v8 5 0.15 48 COREP SW VDRV 1.5 1.5}
+    {mos xn2a nfet_01v8_lvt 5 0.15 32 DRV GATE2 COREN 1.5 1.5}
+    {mos xn2b nfet_01v8_lvt 5 0.15 32 DRV GATE2 COREN 1.5 1.5}
+    {mos xnena nfet_01v8 5 0.15 32 COREN LIN VSS 1.5 1.5}
+    {mos xnenb nfet_01v8 5 0.15 32 COREN LIN VSS 1.5 1.5}
+    {mos xnenc nfet_01v8 5 0.15 32 COREN LIN VSS 1.5 1.5}
+    {mos xnend nfet_01v8 5 0.15 32 COREN LIN VSS 1.5 1.5}
     {mos xhold nfet_01v8 5 0.15 20 DRV HOLD VSS}
     {mos xbp2a pfet_01v8 7.005 0.15 66 DRV GATEP VDRV 3 3}
     {mos xbp2b pfet_01v8 7.005 0.15 66 DRV GATEP VDRV 3 3}
@@ -104,7 +117,10 @@ set column_d {
     {mos xtppa pfet_01v8 5 0.15 36 MID SWRB GATEP 2 2}
     {mos xtppb pfet_01v8 5 0.15 36 MID SWRB GATEP 2 2}
     {mos xtpn nfet_01v8 5 0.15 40 MID SWR GATEP 2 2}
-    {res xrs2 5.73 2.5 MID GATE2}
+    {res xrs2 5.73 2.5 MID RSER2}
+    {mos xlinp2 pfet_01v8_lvt 5 0.35 24 RSER2 SW GATE2}
+    {mos xlinn2 nfet_01v8_lvt 5 0.15 12 RSER2 LIN GATE2}
+    {mos xpark2 pfet_01v8 2 0.15 1 GATE2 LIN VDRV}
     {mos xbn2a nfet_01v8 7.015 0.15 38 DRV GATEN VSS 6 6}
     {mos xbn2b nfet_01v8 7.015 0.15 39 DRV GATEN VSS 6 6}
 }
