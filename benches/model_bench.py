@@ -271,6 +271,81 @@ def efficiency_error(model_pct, transistor_pct):
     return abs(model_pct - transistor_pct)
 
 
+def complex_interp(points, grid, values):
+    return np.interp(points, grid, values.real) + 1j * np.interp(points, grid, values.imag)
+
+
+def sliding_mean(time, values, width):
+    """Mean of values over width centred on each time of a uniform grid, where the record allows."""
+    step = time[1] - time[0]
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * step)])
+    inside = (time - width / 2 >= time[0]) & (time + width / 2 <= time[-1])
+    upper = complex_interp(time[inside] + width / 2, time, integral)
+    lower = complex_interp(time[inside] - width / 2, time, integral)
+    return time[inside], (upper - lower) / width
+
+
+def cycle_phasors(time, values, frequency):
+    """Mean, fundamental amplitude and phase (degrees, of a cosine) at the middle of each RF cycle.
+
+    The record is demodulated at the frequency and averaged twice over one period, a triangular
+    window two periods wide. Its double zeros at every harmonic null a drifting mean and ramping
+    harmonics, and its symmetry reads a ramping amplitude at the window's middle. A single
+    one-period average misreads a ramping amplitude by a share of its change over the period that
+    depends on the phase, and a fit with a line term lets the harmonics into the fundamental.
+    """
+    period = 1 / frequency
+    grid, samples = measure.window(time, values, time[0], time[-1])
+    first, last = math.ceil(grid[0] / period + 1), math.floor(grid[-1] / period - 1)
+    if last - first < 2:
+        raise BenchError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s holds fewer than two cycles away from its ends")
+    demodulated = samples * np.exp(-2j * math.pi * frequency * grid)
+    centres = period * (np.arange(first, last) + 0.5)
+    found = {}
+    for name, signal in (("mean", samples.astype(complex)), ("phasor", demodulated)):
+        once_time, once = sliding_mean(grid, signal, period)
+        twice_time, twice = sliding_mean(once_time, once, period)
+        found[name] = complex_interp(centres, twice_time, twice)
+    phasor = 2 * found["phasor"]
+
+    # cycles are counted from time zero, so the phases share it
+    return {"time": centres, "mean": found["mean"].real, "amplitude": np.abs(phasor),
+            "phase_deg": np.degrees(np.angle(phasor))}
+
+
+def chain_transfer(time, emf, gate, frequency, floor=0.02, hold_cycles=10):
+    """The chain's transfer from its ramp: gate amplitude and phase against the input amplitude.
+
+    The record starts with a hold at the mean drive, ramps down to near zero and up again. Its
+    first and last hold_cycles of the hold must agree (settled); the table is the rising ramp
+    above floor times its top input.
+    """
+    source = cycle_phasors(time, emf, frequency)
+    switch = cycle_phasors(time, gate, frequency)
+    inputs = source["amplitude"]
+    held = np.nonzero(np.abs(inputs - inputs[0]) > 1e-3 * inputs[0])[0]
+    hold = held[0] if len(held) else len(inputs)
+    if hold < 2 * hold_cycles:
+        raise BenchError(f"the drive holds for {hold} cycles before the ramp, fewer than {2 * hold_cycles}")
+    early, late = slice(0, hold_cycles), slice(hold - hold_cycles, hold)
+    drift = {
+        "amplitude": float(np.mean(switch["amplitude"][late]) / np.mean(switch["amplitude"][early]) - 1),
+        "phase_deg": float(np.mean(switch["phase_deg"][late]) - np.mean(switch["phase_deg"][early])),
+        "mean_v": float(np.mean(switch["mean"][late]) - np.mean(switch["mean"][early])),
+    }
+    if abs(drift["amplitude"]) > 5e-3 or abs(drift["phase_deg"]) > 0.5 or abs(drift["mean_v"]) > 3e-3:
+        raise BenchError(f"the gate has not settled at the mean drive: over the hold its amplitude moves "
+                         f"{100 * drift['amplitude']:.2f} %, its phase {drift['phase_deg']:.2f} degrees and its "
+                         f"mean {1e3 * drift['mean_v']:.1f} mV")
+    bottom = int(np.argmin(inputs))
+    rising = np.arange(bottom, len(inputs))
+    rising = rising[inputs[rising] >= floor * inputs[-1]]
+    if len(rising) < 8 or not np.all(np.diff(inputs[rising]) > 0) or inputs[-1] <= inputs[0]:
+        raise BenchError("the drive does not ramp up steadily from near zero past its hold level")
+    phase = np.degrees(np.unwrap(np.radians(switch["phase_deg"][rising] - source["phase_deg"][rising])))
+    return {"input_v": inputs[rising], "gate_v": switch["amplitude"][rising], "phase_deg": phase, "drift": drift}
+
+
 def toml_list(values):
     return "[" + ", ".join(f"{v:.9g}" for v in values) + "]"
 

@@ -207,6 +207,76 @@ def test_prepared_deck_takes_the_given_parameter(tmp_path):
     assert f".include {os.path.join(ROOT, 'ip/lirem_network.sp')}" in includes
 
 
+def test_cycle_phasors_of_a_known_signal():
+    # 0.3 V at 40 degrees with a second harmonic and a drifting mean, from an odd start time
+    frequency = 900e6
+    time = np.arange(0.37e-9, 0.37e-9 + 20 / frequency, 10e-12)
+    angle = 2 * np.pi * frequency * time
+    values = 0.5 + 2e6 * time + 0.3 * np.cos(angle + np.radians(40)) + 0.05 * np.cos(2 * angle + 0.2)
+    cycles = model_bench.cycle_phasors(time, values, frequency)
+    print(f"cycle phasors: {cycles['amplitude'][:3]} V, {cycles['phase_deg'][:3]} degrees")
+    assert len(cycles["time"]) == 17
+    assert cycles["amplitude"] == pytest.approx(np.full(17, 0.3), rel=1e-4)
+    assert cycles["phase_deg"] == pytest.approx(np.full(17, 40.0), abs=0.01)
+    assert cycles["mean"] == pytest.approx(0.5 + 2e6 * cycles["time"], abs=1e-5)
+
+    # the sign of the phase and the size of the amplitude are kept
+    swapped = model_bench.cycle_phasors(time, 0.6 * np.cos(angle - np.radians(40)), frequency)
+    assert swapped["amplitude"] == pytest.approx(np.full(17, 0.6), rel=1e-4)
+    assert swapped["phase_deg"] == pytest.approx(np.full(17, -40.0), abs=0.01)
+    with pytest.raises(BenchError, match="fewer than two cycles"):
+        model_bench.cycle_phasors(time[:350], values[:350], frequency)
+
+
+def chain_record(frequency=900e6, drift=0.0, ramp=True):
+    """A chain ramp as the deck writes it: hold at 0.16 V, down to zero and up to 0.3125 V at 2.5 V/us.
+
+    The gate is 0.18 V tanh(input / 0.05 V) at 160 degrees plus 20 degrees at the top, behind the
+    input's sine, about 0.88 V; drift raises its amplitude over the hold by that fraction.
+    """
+    hold, slope = 30e-9, 0.25 / 100e-9
+    time = np.arange(0.0, hold + (0.16 + 0.3125) / slope, 10e-12)
+    if ramp:
+        envelope = np.where(time < hold, 0.16, np.abs(0.16 - slope * (time - hold)))
+    else:
+        envelope = np.full_like(time, 0.16)
+    gate_amplitude = 0.18 * np.tanh(envelope / 0.05) * (1 + drift * np.clip(time / hold, 0, 1))
+    phase = np.radians(160 + 20 * envelope / 0.3125)
+    angle = 2 * np.pi * frequency * time
+    return time, envelope * np.sin(angle), 0.88 + gate_amplitude * np.sin(angle + phase)
+
+
+def test_chain_transfer_of_a_known_chain():
+    time, emf, gate = chain_record()
+    table = model_bench.chain_transfer(time, emf, gate, 900e6)
+    inputs = table["input_v"]
+    print(f"chain table: {len(inputs)} rows from {inputs[0]:.4f} to {inputs[-1]:.4f} V, drift {table['drift']}")
+    assert inputs[0] == pytest.approx(0.02 * 0.3125, abs=0.004)
+    assert inputs[-1] == pytest.approx(0.3125, abs=0.006)
+    assert np.all(np.diff(inputs) > 0)
+    assert table["gate_v"] == pytest.approx(0.18 * np.tanh(inputs / 0.05), rel=2e-3)
+    assert table["phase_deg"] == pytest.approx(160 + 20 * inputs / 0.3125, abs=0.05)
+    assert abs(table["drift"]["amplitude"]) < 1e-4
+
+    # a gate still moving over the hold, a hold too short to tell, and a drive that never ramps fail
+    with pytest.raises(BenchError, match="has not settled"):
+        model_bench.chain_transfer(*chain_record(drift=0.02), 900e6)
+    late = time > 25e-9
+    with pytest.raises(BenchError, match="holds for 3 cycles"):
+        model_bench.chain_transfer(time[late], emf[late], gate[late], 900e6)
+    with pytest.raises(BenchError, match="does not ramp up"):
+        model_bench.chain_transfer(*chain_record(ramp=False), 900e6)
+
+
+def test_chain_record_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(model_bench.measure.MeasureError, match="no such file"):
+        model_bench.measure.read_columns(str(tmp_path / "model_chain.txt"), ["emf", "gate"])
+    garbled = tmp_path / "model_chain.txt"
+    garbled.write_text("\n".join(f"{i}e-11 0.1 {i}e-11" for i in range(40)) + "\n")
+    with pytest.raises(model_bench.measure.MeasureError, match="columns"):
+        model_bench.measure.read_columns(str(garbled), ["emf", "gate"])
+
+
 def test_output_conductance_of_a_line():
     drain = np.arange(0.5, 2.51, 0.01)
     assert model_bench.output_conductance(drain, 0.011 + 0.005 * (drain - 1.3), 1.3) == pytest.approx(0.005, rel=1e-6)
