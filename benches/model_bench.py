@@ -372,9 +372,16 @@ def run_model(params_path, folder):
         if not re.match(r"^\w+ = ", line):
             print(line)
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE)}
-    for name in ("model_eff_pct", "model_pout_dbm", "flat_db", "imd3_dbc"):
+    for name in ("model_eff_pct", "model_pout_dbm", "flat_db", "lin_pout_dbm"):
         if name not in figures:
             raise BenchError(f"the model printed no {name}")
+
+    # IMD3 is left out, and model_imd3 not measured, only where the model says why
+    unreached = re.search(r"^linear mode not measured: (.+)$", result.stdout, re.MULTILINE)
+    if "imd3_dbc" not in figures:
+        if not unreached:
+            raise BenchError("the model printed no imd3_dbc")
+        print(f"model bench: no imd3_dbc, {unreached.group(1)}", file=sys.stderr)
     return figures
 
 
@@ -405,12 +412,10 @@ def main():
     if abs(bias["bias_v"] - bias["bias_early_v"]) > 2e-3:
         raise BenchError(f"the linear-mode bias moves {bias['bias_v'] - bias['bias_early_v']:.4f} V in its last microsecond")
 
-    # switch sweeps, drain charge and the linear chain's gain
+    # switch sweeps and drain charge
     stage = switch_stage(os.path.join(ROOT, "ip/lirem_switch.sp"))
     given = [("bias_v", bias["bias_v"]), ("unit_w", stage["unit_w_um"]), ("unit_l", stage["unit_l_um"])]
-    printed = run_ngspice(prepare("benches/model_switch.sp", folder, header, netlist, given), folder, 3)
-    if "chain_gain_vv" not in printed:
-        raise BenchError("model_switch.sp printed no chain gain")
+    run_ngspice(prepare("benches/model_switch.sp", folder, header, netlist, given), folder, 3)
     # wrdata's first column is the sweep or time, which read_columns calls time
     swept = {name: measure.read_columns(os.path.join(folder, f"model_{name}.txt"), columns)
              for name, columns in (("on", ["id"]), ("transfer", ["id"]), ("charge", ["v", "i"]), ("output", ["id"]),
@@ -435,6 +440,14 @@ def main():
     unit = swing_capacitance(gate["time"], gate["unit_v"], gate["unit_i"], 0.0, float(gate["unit_v"][-1]))
     powers = supply_powers(steady, COMPARE_HZ)
 
+    # linear chain's transfer from its ramp at the two-tone's envelope slope
+    run_ngspice(prepare("benches/model_chain.sp", folder, header, netlist, [("bias_v", bias["bias_v"]), ("fc", COMPARE_HZ)]), folder, 3)
+    ramp = measure.read_columns(os.path.join(folder, "model_chain.txt"), ["emf", "gate"])
+    chain = chain_transfer(ramp["time"], ramp["emf"], ramp["gate"], COMPARE_HZ)
+    drift = chain["drift"]
+    print(f"model bench: chain settled within {100 * drift['amplitude']:+.2f} % and {drift['phase_deg']:+.2f} degrees "
+          f"of gate amplitude and phase, {1e3 * drift['mean_v']:+.1f} mV of gate mean", flush=True)
+
     params_path = os.path.join(folder, "model_params.toml")
     write_params(params_path, corner, {
         "supply": {"vpa_v": vpa, "rsupply_ohm": element_value(os.path.join(ROOT, "benches/sw.sp"), "rvpa"),
@@ -450,15 +463,16 @@ def main():
                     "rload_ohm": element_value(os.path.join(ROOT, "benches/sw.sp"), "rload")},
         "band": {"fmin_hz": 0.8e9, "fmax_hz": 1.0e9, "points": 11, "compare_hz": COMPARE_HZ},
         "transistor": {"pout_dbm": transistor["pout_dbm"], "eff_pct": transistor["eff_pct"], "pae_pct": transistor["pae_pct"]},
-        "linear": {"frequency_hz": COMPARE_HZ, "bias_v": bias["bias_v"], "chain_gain_db": 20 * math.log10(printed["chain_gain_vv"]),
-                   "fit_span_v": 0.5, "target_dbm": 10.0, "gds_s": gds, "gate_v": gate_pa, "drain_a": drain_pa},
+        "linear": {"frequency_hz": COMPARE_HZ, "bias_v": bias["bias_v"], "fit_span_v": 0.5, "target_dbm": 10.0, "gds_s": gds,
+                   "gate_v": gate_pa, "drain_a": drain_pa},
+        "chain": {"frequency_hz": COMPARE_HZ, "source_ohm": element_value(os.path.join(ROOT, "benches/model_chain.sp"), "rsource"),
+                  "input_v": chain["input_v"], "gate_v": chain["gate_v"], "phase_deg": chain["phase_deg"]},
     })
     model = run_model(params_path, folder)
 
     figures = {
         "eff_error_pts": efficiency_error(model["model_eff_pct"], transistor["eff_pct"]),
         "flat_db": model["flat_db"],
-        "imd3_dbc": model["imd3_dbc"],
         "model_pout_dbm": model["model_pout_dbm"],
         "model_eff_pct": model["model_eff_pct"],
         "sw_pout_dbm": transistor["pout_dbm"],
@@ -474,7 +488,11 @@ def main():
         "cgate_ff_per_um": 1e15 * cgate / stage["width_um"],
         "mim_unit_pf": 1e12 * unit,
         "pdrv_mw": 1e3 * powers["pvdrv_w"],
+        "lin_pout_dbm": model["lin_pout_dbm"],
+        "chain_gate_top_v": float(chain["gate_v"][-1]),
     }
+    if "imd3_dbc" in model:
+        figures["imd3_dbc"] = model["imd3_dbc"]
     measure.print_figures(figures)
     return 0
 

@@ -1,10 +1,6 @@
-* Lirem switch and linear-chain figures for the model
+* Lirem switch figures for the model
 
-.include ip/lirem_predrv.sp
-.include ip/lirem_drv.sp
 .include ip/lirem_switch.sp
-.include ip/lirem_network.sp
-.include benches/strap.sp
 .param bias_v=0.85
 .param unit_w=30 unit_l=30
 
@@ -35,35 +31,8 @@ xgate 0 gate_ramp gate_ramp 0 0 0 lirem_switch
 vunit_ramp unit_ramp 0 pwl(0 0 80n 2)
 xunit unit_ramp 0 sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 
-* linear chain in linear mode, VG held at the linear bias through 1 kohm in place of the bias
-* blocks, because an AC operating point can leave a beta multiplier off
-vvdrv vdrv_src 0 {vdd}
-rvdrv vdrv_src vdrv 0.1
-vvpa vpa 0 {vpa}
-vrf rf_emf 0 dc 0 ac 1
-rsource rf_emf rfin 50
-ven en 0 {vdd}
-vmode mode 0 {vdd}
-xpre vdrv 0 en rfin pre lirem_predrv
-xdrv vdrv 0 en mode pre drv loop1 loop1 loop2 loop2 lirem_drv
-xchain 0 drv vg_chain 0 0 chain_drain lirem_switch
-vbias bias 0 {bias_v}
-rbias bias vg_chain 1k
-rstrap chain_drain drain {rstrap} tc1={tcstrap}
-xnetwork vpa drain rfout 0 lirem_network
-rload rfout 0 50
-
 .control
 set num_threads=1
-
-* keep the linear chain unpowered until its own analysis. Powered, it made every DC point need
-* source stepping at fast_cold (9.5 s against 0.5 s for 19 points).
-let vdrv_on = @vvdrv[dc]
-let en_on = @ven[dc]
-let mode_on = @vmode[dc]
-alter vvdrv dc = 0
-alter ven dc = 0
-alter vmode dc = 0
 
 * conductance and transfer sweeps
 dc vgate_on 0 1.8 0.01
@@ -83,15 +52,6 @@ wrdata model_charge.txt v(drain_ramp) charge_i
 let gate_i = -i(vgate_ramp)
 let unit_i = -i(vunit_ramp)
 wrdata model_gate.txt v(xgate.gate) gate_i v(unit_ramp) unit_i
-
-* linear chain gain to the switch gate, from the 0.5 V available at RFIN
-alter vvdrv dc = $&vdrv_on
-alter ven dc = $&en_on
-alter vmode dc = $&mode_on
-op
-ac lin 1 900meg 900meg
-let gain = mag(v(xchain.gate)) / 0.5
-echo "chain_gain_vv = $&gain"
 .endc
 
 .end

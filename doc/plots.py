@@ -127,7 +127,7 @@ def band(model_params, points, kind, output, sources):
 
 
 def linear_mode(model_params, output, sources):
-    # Stop where the drain current fit runs out of gate swing, and say so on the plot
+    # Stop where the model reaches no further, and say so on the plot
     rows = []
     for level in LEVELS_DBM:
         try:
@@ -150,7 +150,7 @@ def linear_mode(model_params, output, sources):
         axes.grid(alpha=0.3)
         axes.set_xlim(LEVELS_DBM[0], LEVELS_DBM[-1])
     if levels[-1] < LEVELS_DBM[-1]:
-        bottom.text(0.98, 0.08, f"model fit span ends at {levels[-1]:g} dBm", transform=bottom.transAxes,
+        bottom.text(0.98, 0.08, f"model reaches no further than {levels[-1]:g} dBm", transform=bottom.transAxes,
                     ha="right", fontsize=8)
     top.set_title("Linear mode, two tones at tt: model", fontsize=10)
     save(figure, output, sources)

@@ -14,7 +14,7 @@ import sys  # noqa: E402
 import numpy as np  # noqa: E402
 
 from model.classe import ModelError, solve_design  # noqa: E402
-from model.linear import imd3  # noqa: E402
+from model.linear import OutOfReach, imd3  # noqa: E402
 from model.loaded import band, loaded  # noqa: E402
 from model.macro import flatness_db, switched, sweep  # noqa: E402
 from model.params import ParamError, load  # noqa: E402
@@ -60,17 +60,27 @@ def macro(args):
         print(f"{frequency / 1e6:8.1f} {result['pout_dbm']:11.3f} {result['eff_pct']:8.2f} {result['vds_peak_v']:9.3f} "
               f"{result['vds_on_v']:7.3f} {1e12 * result['cshunt_f']:13.3f}")
     compare = switched(params, params["band"]["compare_hz"])
-    linear = imd3(params)
     figures = {
         "model_pout_dbm": compare["pout_dbm"],
         "model_eff_pct": compare["eff_pct"],
         "model_vds_peak_v": compare["vds_peak_v"],
         "model_vds_on_v": compare["vds_on_v"],
         "flat_db": flatness_db(results),
-        "imd3_dbc": linear["imd3_dbc"],
-        "lin_gate_amplitude_v": linear["gate_amplitude_v"],
-        "lin_input_dbm_per_tone": linear["input_dbm_per_tone"],
     }
+
+    # a linear-mode target beyond the chain leaves IMD3 out and says why
+    try:
+        linear = imd3(params)
+    except OutOfReach as error:
+        print(f"linear mode not measured: {error}")
+        figures["lin_pout_dbm"] = error.reached_dbm
+    else:
+        figures.update({
+            "imd3_dbc": linear["imd3_dbc"],
+            "lin_pout_dbm": linear["pout_dbm"],
+            "lin_gate_peak_v": linear["gate_peak_v"],
+            "lin_input_dbm_per_tone": linear["input_dbm_per_tone"],
+        })
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite")

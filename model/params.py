@@ -31,13 +31,16 @@ SCALARS = {
     "band": {"fmin_hz": (1e8, 1e10), "fmax_hz": (1e8, 1e10), "points": (2, 201), "compare_hz": (1e8, 1e10)},
     "transistor": {"pout_dbm": (-30.0, 40.0), "eff_pct": (0.0, 100.0), "pae_pct": (-100.0, 100.0)},
     "linear": {
-        "frequency_hz": (1e8, 1e10), "bias_v": (0.0, 5.0), "chain_gain_db": (-40.0, 80.0),
-        "fit_span_v": (0.05, 2.0), "target_dbm": (-30.0, 40.0), "gds_s": (0.0, 10.0),
+        "frequency_hz": (1e8, 1e10), "bias_v": (0.0, 5.0), "fit_span_v": (0.05, 2.0), "target_dbm": (-30.0, 40.0),
+        "gds_s": (0.0, 10.0),
     },
+    "chain": {"frequency_hz": (1e8, 1e10), "source_ohm": (1.0, 1e3)},
 }
+# section: name the table is read under, then its columns, the first increasing
 TABLES = {
-    "shunt": ("voltage_v", "charge_c"),
-    "linear": ("gate_v", "drain_a"),
+    "shunt": ("charge", ("voltage_v", "charge_c")),
+    "linear": ("drain", ("gate_v", "drain_a")),
+    "chain": ("transfer", ("input_v", "gate_v", "phase_deg")),
 }
 
 
@@ -70,7 +73,8 @@ def check(raw, path="parameters"):
         entries = raw.get(section)
         if not isinstance(entries, dict):
             raise ParamError(f"{path}: section [{section}] is missing")
-        known = set(SCALARS.get(section, {})) | set(TABLES.get(section, ()))
+        table, names = TABLES.get(section, (None, ()))
+        known = set(SCALARS.get(section, {})) | set(names)
         unknown = sorted(set(entries) - known)
         if unknown:
             raise ParamError(f"{path}: [{section}] has unknown entries {', '.join(unknown)}")
@@ -83,21 +87,20 @@ def check(raw, path="parameters"):
             if not least <= value <= greatest:
                 raise ParamError(f"{where} = {value:g} lies outside {least:g} to {greatest:g}")
             params[section][key] = value
-        if section in TABLES:
-            abscissa, ordinate = TABLES[section]
+        if table:
             columns = []
-            for key in (abscissa, ordinate):
+            for key in names:
                 where = f"{path}: {section}.{key}"
                 if key not in entries:
                     raise ParamError(f"{where} is missing")
                 if not isinstance(entries[key], list) or len(entries[key]) < 8:
                     raise ParamError(f"{where} must be a list of at least 8 numbers")
                 columns.append(np.array([number(v, f"{where}[{i}]") for i, v in enumerate(entries[key])]))
-            if len(columns[0]) != len(columns[1]):
-                raise ParamError(f"{path}: {section}.{abscissa} and {section}.{ordinate} differ in length")
+            if any(len(column) != len(columns[0]) for column in columns):
+                raise ParamError(f"{path}: {', '.join(f'{section}.{key}' for key in names)} differ in length")
             if np.any(np.diff(columns[0]) <= 0):
-                raise ParamError(f"{path}: {section}.{abscissa} does not increase")
-            params[section][ordinate.split("_")[0]] = (columns[0], columns[1])
+                raise ParamError(f"{path}: {section}.{names[0]} does not increase")
+            params[section][table] = tuple(columns)
 
     unknown = sorted(set(raw) - set(SCALARS) - set(TABLES) - {"corner"})
     if unknown:
@@ -135,4 +138,9 @@ def check(raw, path="parameters"):
     linear = params["linear"]
     if not (gate[0] <= linear["bias_v"] - linear["fit_span_v"] and linear["bias_v"] + linear["fit_span_v"] <= gate[-1]):
         raise ParamError(f"{path}: linear.gate_v does not cover linear.bias_v +/- linear.fit_span_v")
+    if params["chain"]["frequency_hz"] != linear["frequency_hz"]:
+        raise ParamError(f"{path}: chain.frequency_hz must equal linear.frequency_hz")
+    inputs, gates, _ = params["chain"]["transfer"]
+    if inputs[0] <= 0 or np.any(gates <= 0):
+        raise ParamError(f"{path}: chain.input_v and chain.gate_v must be positive amplitudes")
     return params

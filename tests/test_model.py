@@ -10,7 +10,9 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
+from model import linear
 from model.classe import ModelError, solve_design
+from model.linear import OutOfReach, Transfer
 from model.loaded import band, loaded
 from model.macro import flatness_db, switched, sweep
 from model.params import ParamError, load
@@ -118,6 +120,10 @@ def test_parameter_file_reads():
     ("rise_s = 60e-12\n", "rise_s = \"fast\"\n", "drive.rise_s: 'fast' is not a finite number"),
     ("6.0, 7.0]\ncharge_c", "6.0, 5.0]\ncharge_c", "shunt.voltage_v does not increase"),
     ("fit_span_v = 0.5\n", "fit_span_v = 0.5\nfit_spam_v = 0.5\n", "unknown entries fit_spam_v"),
+    ("source_ohm = 50.0\n", "source_ohm = 50.0\nfrequency_hz = 8.0e8\n", "not a readable parameter file"),
+    ("[chain]\nfrequency_hz = 9.0e8", "[chain]\nfrequency_hz = 8.0e8", "chain.frequency_hz must equal linear.frequency_hz"),
+    ("phase_deg = [0.0, 0.0, ", "phase_deg = [0.0, ", "differ in length"),
+    ("\ngate_v = [0.05, ", "\ngate_v = [-0.05, ", "must be positive amplitudes"),
 ])
 def test_bad_parameter_fails_and_names_it(tmp_path, old, new, message):
     text = params_text()
@@ -167,6 +173,140 @@ def test_model_cli_prints_the_figures():
         assert f"\n{name} = " in result.stdout
     design = subprocess.run([sys.executable, "-m", "model", "design"], cwd=ROOT, capture_output=True, text=True)
     assert design.returncode == 0 and "K_P = 1.363" in design.stdout
+
+
+# linear mode
+
+def polynomial_only(params):
+    """IMD3 and input a tone as the model gave them before the chain's transfer: the output stage's
+    polynomial on two real tones at bins 9 and 10, the chain a constant gain."""
+    coefficients, _ = linear.fit(*params["linear"]["drain"], params["linear"]["bias_v"], params["linear"]["fit_span_v"])
+    factor = linear.load_factor(params, params["linear"]["frequency_hz"])
+    theta = 2 * math.pi * np.arange(2048) / 2048
+
+    def tones(amplitude):
+        swing = amplitude * (np.cos(9 * theta) + np.cos(10 * theta))
+        current = sum(c * swing ** (n + 1) for n, c in enumerate(coefficients))
+        spectrum = 2 * np.abs(np.fft.rfft(current)) / 2048
+        return spectrum[[9, 10]], spectrum[[8, 11]]
+
+    from scipy.optimize import brentq
+    target = 1e-3 * 10 ** (params["linear"]["target_dbm"] / 10)
+    amplitude = brentq(lambda a: factor * 0.5 * float(np.sum(tones(a)[0] ** 2)) - target, 1e-6, 0.25, xtol=1e-12)
+    fundamental, products = tones(amplitude)
+    return 20 * math.log10(products.max() / fundamental.min()), amplitude
+
+
+def test_linear_chain_gives_the_polynomial_only_answer():
+    params = load(os.path.join(CASES, "model_params.toml"))
+    old_imd3, gate = polynomial_only(params)
+    result = linear.imd3(params)
+    print(f"linear chain: {result['imd3_dbc']:.4f} dBc against {old_imd3:.4f} dBc, {result['input_dbm_per_tone']:.3f} dBm a tone")
+    assert result["imd3_dbc"] == pytest.approx(old_imd3, abs=1e-4)
+    assert result["pout_dbm"] == pytest.approx(10.0, abs=1e-6)
+    assert result["gate_peak_v"] == pytest.approx(2 * gate, rel=1e-6)
+
+    # the case's chain gives 5 V of gate a volt of EMF: each tone's EMF is gate / 5, available EMF^2 / 400 ohm
+    assert result["input_dbm_per_tone"] == pytest.approx(10 * math.log10((gate / 5) ** 2 / 400 / 1e-3), abs=1e-6)
+    again = linear.imd3(params, Transfer.linear(5.0, 0.16))
+    assert again["imd3_dbc"] == pytest.approx(result["imd3_dbc"], abs=1e-6)
+
+
+def test_first_zone_of_a_cubic_two_tone():
+    # i = g1 v + g3 v^3 with two tones of a: tones g1 a + 9/4 g3 a^3, products 3/4 g3 a^3
+    coefficients = [0.2, 0.0, -0.5, 0.0, 0.0, 0.0]
+    fundamental, products, peak = linear.two_tone(coefficients, Transfer.linear(1.0, 1.0), 0.1)
+    assert fundamental == pytest.approx([0.2 * 0.1 - 9 / 4 * 0.5 * 1e-3] * 2, rel=1e-9)
+    assert products == pytest.approx([3 / 4 * 0.5 * 1e-3] * 2, rel=1e-9)
+    assert peak == pytest.approx(0.2)
+    doubled = linear.two_tone(coefficients, Transfer.linear(2.0, 1.0), 0.1)
+    assert doubled[1] == pytest.approx([3 / 4 * 0.5 * 8e-3] * 2, rel=1e-9)
+
+
+def limiter(level, top=0.16, points=33):
+    inputs = np.linspace(top / points, top, points)
+    return Transfer(inputs, np.minimum(5 * inputs, level), np.zeros(points))
+
+
+def test_hard_limiter_below_the_target_fails():
+    params = load(os.path.join(CASES, "model_params.toml"))
+    with pytest.raises(OutOfReach, match=r"10 dBm is out of reach: the output saturates at") as caught:
+        linear.imd3(params, limiter(0.1))
+    print(f"limiter at 0.1 V: {caught.value}")
+    assert -3 < caught.value.reached_dbm < 0
+
+    # a higher limit reaches further, and one above the need changes nothing
+    with pytest.raises(OutOfReach) as higher:
+        linear.imd3(params, limiter(0.15))
+    assert higher.value.reached_dbm > caught.value.reached_dbm + 2
+    assert linear.imd3(params, limiter(1.0))["imd3_dbc"] == pytest.approx(linear.imd3(params)["imd3_dbc"], abs=1e-6)
+
+    # half a decibel below its most the limiter still solves, with far worse IMD3 than the linear chain
+    lower = {**params, "linear": {**params["linear"], "target_dbm": caught.value.reached_dbm - 0.5}}
+    limited, plain = linear.imd3(lower, limiter(0.1)), linear.imd3(lower)
+    assert limited["pout_dbm"] == pytest.approx(caught.value.reached_dbm - 0.5, abs=1e-6)
+    assert limited["imd3_dbc"] > plain["imd3_dbc"] + 30
+
+
+def test_measured_range_that_ends_first_fails():
+    params = load(os.path.join(CASES, "model_params.toml"))
+    with pytest.raises(OutOfReach, match=r"within the top of the chain's measured input range: .* still rising") as caught:
+        linear.imd3(params, Transfer.linear(5.0, 0.05))
+    assert caught.value.reached_dbm < 10
+    louder = {**params, "linear": {**params["linear"], "target_dbm": 14.0}}
+    with pytest.raises(OutOfReach, match="the edge of the fitted span"):
+        linear.imd3(louder, Transfer.linear(2.0, 2.0))
+
+
+def test_transfer_in_reversed_order():
+    params = load(os.path.join(CASES, "model_params.toml"))
+    inputs = np.linspace(0.005, 0.16, 32)
+    gates = 5 * inputs * (1 - inputs / 0.5)
+    phases = 160 + 30 * inputs / 0.16
+    forward = linear.imd3(params, Transfer(inputs, gates, phases))
+    backward = linear.imd3(params, Transfer(inputs[::-1], gates[::-1], phases[::-1]))
+    assert backward["imd3_dbc"] == pytest.approx(forward["imd3_dbc"], abs=1e-9)
+    assert backward["input_dbm_per_tone"] == pytest.approx(forward["input_dbm_per_tone"], abs=1e-9)
+    with pytest.raises(ModelError, match="neither rise nor fall"):
+        Transfer(np.concatenate([inputs[:5], inputs[:5]]), np.ones(10), np.zeros(10))
+
+
+def test_reversed_table_in_a_parameter_file_fails(tmp_path):
+    text = params_text()
+    table = text[text.index("[chain]"):]
+    flipped = "\n".join(f"{line.split(' = ')[0]} = [{', '.join(reversed(line.split(' = ')[1].strip('[]').split(', ')))}]"
+                         if line.startswith(("input_v", "gate_v", "phase_deg")) else line for line in table.splitlines())
+    assert flipped != table
+    with pytest.raises(ParamError, match="chain.input_v does not increase"):
+        load(write(tmp_path, text.replace(table, flipped)))
+
+
+def test_am_pm_enters_and_a_constant_phase_does_not():
+    params = load(os.path.join(CASES, "model_params.toml"))
+    inputs = np.linspace(0.005, 0.16, 32)
+    gates = 5 * inputs
+    flat = linear.imd3(params, Transfer(inputs, gates, np.zeros(32)))["imd3_dbc"]
+    turned = linear.imd3(params, Transfer(inputs, gates, np.full(32, 123.0)))["imd3_dbc"]
+    bending = linear.imd3(params, Transfer(inputs, gates, 40 * inputs / 0.16))["imd3_dbc"]
+    print(f"AM-PM: {flat:.2f} dBc flat, {bending:.2f} dBc with 40 degrees over the range")
+    assert turned == pytest.approx(flat, abs=1e-9)
+    assert bending > flat + 3
+
+
+def test_model_cli_reports_an_unreached_target(tmp_path):
+    text = params_text()
+    gates = [min(5 * 0.01 * (i + 1), 0.1) for i in range(16)]
+    start = text.index("gate_v = [0.05")
+    end = text.index("]", start) + 1
+    path = write(tmp_path, text[:start] + "gate_v = [" + ", ".join(f"{g:.2f}" for g in gates) + "]" + text[end:])
+    result = subprocess.run([sys.executable, "-m", "model", "macro", path], cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-400:])
+    assert result.returncode == 0, result.stderr
+    assert "\nlinear mode not measured: 10 dBm is out of reach: the output saturates at" in result.stdout
+    assert "imd3_dbc" not in result.stdout
+    reached = float(result.stdout.split("lin_pout_dbm = ")[1].split()[0])
+    assert -3 < reached < 0
+    assert "\nmodel_eff_pct = " in result.stdout
 
 
 # the solvers against known answers

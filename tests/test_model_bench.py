@@ -178,8 +178,9 @@ def test_written_parameters_load(tmp_path):
         sections[section] = {}
         for key, value in entries.items():
             if isinstance(value, tuple):
-                names = {"charge": ("voltage_v", "charge_c"), "drain": ("gate_v", "drain_a")}[key]
-                sections[section][names[0]], sections[section][names[1]] = value
+                names = {"charge": ("voltage_v", "charge_c"), "drain": ("gate_v", "drain_a"),
+                         "transfer": ("input_v", "gate_v", "phase_deg")}[key]
+                sections[section].update(zip(names, value))
             else:
                 sections[section][key] = value
     corner = sections.pop("corner")
@@ -190,11 +191,12 @@ def test_written_parameters_load(tmp_path):
     assert again["switch"]["ron_ohm"] == params["switch"]["ron_ohm"]
     assert again["drive"]["pdrv_w"] == params["drive"]["pdrv_w"]
     assert np.allclose(again["linear"]["drain"][1], params["linear"]["drain"][1])
+    assert np.allclose(again["chain"]["transfer"][1], params["chain"]["transfer"][1])
     assert not math.isnan(again["band"]["points"])
 
 
 def test_prepared_deck_takes_the_given_parameter(tmp_path):
-    deck = model_bench.prepare("benches/model_switch.sp", str(tmp_path), "/corner/header.spice", "/corner/cells.spice",
+    deck = model_bench.prepare("benches/model_chain.sp", str(tmp_path), "/corner/header.spice", "/corner/cells.spice",
                                [("bias_v", 0.884)])
     with open(deck) as handle:
         lines = handle.read().splitlines()
@@ -202,6 +204,7 @@ def test_prepared_deck_takes_the_given_parameter(tmp_path):
     assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
     params = [line for line in lines if line.lower().startswith(".param") and "bias_v" in line]
     assert params == [".param bias_v=0.884"]
+    assert ".param fc=900e6" in lines
     includes = [line for line in lines if line.startswith(".include")]
     assert not any(line.endswith(("lirem_switch.sp", "lirem_drv.sp", "lirem_predrv.sp")) for line in includes)
     assert f".include {os.path.join(ROOT, 'ip/lirem_network.sp')}" in includes

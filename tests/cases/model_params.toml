@@ -1,5 +1,5 @@
 # Lirem model parameters near those of the model bench at tt, rounded; the transfer table is a
-# smooth square law with a subthreshold tail, not a simulation
+# smooth square law with a subthreshold tail and the chain a linear 20 dB, not simulations
 corner = "tt"
 
 [supply]
@@ -57,9 +57,15 @@ pae_pct = 28.0
 [linear]
 frequency_hz = 9.0e8
 bias_v = 0.8
-chain_gain_db = 20.0
 fit_span_v = 0.5
 target_dbm = 10.0
 gds_s = 0.005
 gate_v = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30, 1.35, 1.40, 1.45, 1.50]
 drain_a = [5.532e-13, 7.256e-12, 9.517e-11, 1.248e-09, 1.632e-08, 2.121e-07, 2.69e-06, 3.146e-05, 0.0002918, 0.001711, 0.005856, 0.01341, 0.02407, 0.03734, 0.05282, 0.07021, 0.08926, 0.1098, 0.1316, 0.1545, 0.1785, 0.2034, 0.2292, 0.2557, 0.2828, 0.3106, 0.339]
+
+[chain]
+frequency_hz = 9.0e8
+source_ohm = 50.0
+input_v = [0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08, 0.09, 0.10, 0.11, 0.12, 0.13, 0.14, 0.15, 0.16]
+gate_v = [0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80]
+phase_deg = [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
