@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: sw test pytest signoff layout extracted tune model-sweep crossings plots venv clean
+.PHONY: sw test pytest signoff layout extracted tune model-sweep crossings twotone plots venv clean
 
 # switched-mode bench at typical, 868 and 915 MHz
 sw: venv extracted
@@ -37,6 +37,10 @@ model-sweep: venv
 # each block's shortest bench at the crossing corners, one core, recorded in tune/crossings.md
 crossings: venv extracted
 	python3 tune/crossings.py
+
+# linear-mode two-tone run of the macro at tt, one core, recorded in tune/twotone.md
+twotone: venv extracted
+	python3 tune/twotone.py
 
 # datasheet curves from the last sign-off run
 plots: venv
