@@ -613,12 +613,76 @@ Planted shunt fault on the low-Q network
    --corner tt`` on a patched copy), against 60.6% and 58.6% on the clean design.
 
 Linear chain compresses before the output stage
-   The model drives the switch through the chain's small-signal gain, 7.2 V/V from the available
+   The model drove the switch through the chain's small-signal gain, 7.2 V/V from the available
    input voltage to the switch gate at tt (AC, and a -40 dBm transient of the chain alone). At
    -20 dBm the same chain gives 4.45 V/V (probe, tt), and in the ``lin`` bench the gate swings
    0.127 V, so the bench's 24.4 dB gain is the compressed one and the model's 28.4 dB at that
-   drive is not. The model's IMD3 at 10 dBm out, which needs about -22 dBm a tone, is therefore
-   the output stage's share only. The driver's distortion is left out and is not estimated.
+   drive is not. The model's IMD3 at 10 dBm out, which needed about -22 dBm a tone, was therefore
+   the output stage's share only, -28.5 dBc (``signoff sim signoff/lirem.toml model --corner tt``
+   on commit 154cc61). The model now takes the chain's large-signal transfer instead, as the next
+   note describes.
+
+Chain transfer for the model
+   ``benches/model_chain.sp`` drives the predriver, the driver and the switch stage in linear mode
+   at 900 MHz from 50 ohm, with the drain through the strap and the network to 50 ohm and VG held
+   at the measured bias through 1 kohm. It holds the mean drive (2 / pi of the peak) of a two-tone
+   whose envelope peaks at 0.25 V of EMF, then ramps the drive down to zero and up to 0.31 V at
+   2.5 V/us, which is the slope of that envelope from zero to its peak in 100 ns. The bench reads
+   the switch gate's fundamental, amplitude and phase, in each RF cycle of the rising ramp, and
+   fails the run unless the gate is settled over the hold. The model applies this transfer to the
+   two-tone's envelope, quasi-static, before the output stage's polynomial. A target beyond the
+   transfer is reported with the output reached, and ``model_imd3`` is then not measured.
+
+   The gate's bias network is much slower than R_g (Cc + C_gate), 22 ns, would suggest. In the
+   whole macro the gate's mean fell from 0.884 V to 0.823 V when a -18 dBm tone started and came
+   back with a time constant of about 120 ns (probe, tt, switch stage, driver and mirror
+   extracted), because the mirror's VG source and its 20 pF bypass lie in series with R_g. A
+   5 MHz envelope therefore moves the gate's mean nearly in full. With VG held through 1 kohm
+   alone, the chain's gate amplitude came out 2% higher and its mean 9 mV lower than in the macro
+   20 ns after the step. With the mirror's 20 pF bypass added at VG, the two agree within 1 mV
+   over 400 ns, so the deck carries that bypass. A switch across the 1 kohm for the first 150 ns
+   lets the gate settle through R_g alone. Against 600 ns of settling without it, the transfer
+   moved by 0.06% in amplitude and 0.02 degrees in phase, and the run took 20 s instead of 47 s
+   (probes, tt).
+
+   The first per-cycle reading fitted each cycle with a constant, a line and the fundamental.
+   Over one cycle a line is not orthogonal to the gate's second harmonic, and that reading gave
+   0.163 V where the spectrum of the held drive shows 0.147 V. The bench now reads each cycle
+   through a triangular window two periods wide, whose double zeros null the harmonics and a
+   drifting mean and whose symmetry reads a ramping amplitude at its middle.
+
+   ``signoff sim signoff/lirem.toml model --corner tt`` (switch stage, driver and mirror
+   extracted) gives a gate fundamental that saturates at 0.156 V for 0.31 V of EMF, its phase
+   162 to 169 degrees from the input's. Two tones of 0.182 V each at the gate, which 10 dBm
+   needs, are out of reach. The model reaches at most 3.72 dBm of total output, with -12.3 dBm a
+   tone at the top of the transfer, and prints no ``imd3_dbc``. Below that it
+   gives -24.6 dBc at 0 dBm and -13.2 dBc at 3 dBm (model, same parameter file). The chain deck
+   takes 19 to 20 s, and the whole bench 125 to 127 s against 132 s before, since
+   ``model_switch.sp`` no longer solves the chain for its AC gain. At slow_cold and fast_cold
+   (same command) the hold settles within 0.14% and 0.4 mV, and the model's output saturates at
+   -1.27 and 9.83 dBm.
+
+Two-tone run on transistors
+   ``make twotone`` runs ``tune/twotone.py`` outside CI. It simulates the whole macro as the
+   ``lin`` bench sets it up, at tt, with two tones of equal available power at 897.5 and
+   902.5 MHz, in 10 ps steps, and reads both third-order products from the output over the 400 ns
+   (two beats) that follow 600 ns of settling. It searches for 10 dBm of total output in at most
+   four runs and writes ``tune/twotone.md``. The output power of the window's second beat is
+   within 0.013 dB of the first in every run, so the runs have settled.
+
+   With today's chain the macro does not reach 10 dBm (``make twotone``, tt, switch stage, driver
+   and mirror extracted). With -20, -14.2 and -6.2 dBm a tone it gives 4.24, 4.86 and 5.16 dBm of
+   total output and IMD3 of -11.2, -9.7 and -9.1 dBc, the two products within 0.2 dB of each
+   other. The search stopped after the third run, which added 0.29 dB of output for 8 dB more
+   input. Each run took 155 to 175 s, 8.4 minutes in all.
+
+   At -20 and -14.2 dBm a tone the model gives 2.79 and 3.58 dBm and -14.0 and -11.3 dBc (model,
+   parameter file of the bench run above), so it reads 1.3 to 1.5 dB low in output and 2 to 3 dB
+   better in IMD3. Much of the output gap lies in the output stage. In a single-tone probe of the
+   chain deck at -18 dBm (tt), a gate fundamental of 0.137 V gave 5.56 dBm at the load, where the
+   model's polynomial and load factor give 3.69 dBm for the same gate swing. The model also leaves
+   out the gate's mean, which moves from 71 mV above the bias at the bottom of the ramp to 15 mV
+   below it at the top. Neither cause has been pursued.
 
 Output power flatness
    On the landed network the model put the output power at 17.6 dBm near 880 MHz and 15.6 dBm at
