@@ -9,6 +9,7 @@ import tomllib
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
 
 from model import linear
 from model.classe import ModelError, solve_design
@@ -190,7 +191,6 @@ def polynomial_only(params):
         spectrum = 2 * np.abs(np.fft.rfft(current)) / 2048
         return spectrum[[9, 10]], spectrum[[8, 11]]
 
-    from scipy.optimize import brentq
     target = 1e-3 * 10 ** (params["linear"]["target_dbm"] / 10)
     amplitude = brentq(lambda a: factor * 0.5 * float(np.sum(tones(a)[0] ** 2)) - target, 1e-6, 0.25, xtol=1e-12)
     fundamental, products = tones(amplitude)
