@@ -271,6 +271,81 @@ def efficiency_error(model_pct, transistor_pct):
     return abs(model_pct - transistor_pct)
 
 
+def complex_interp(points, grid, values):
+    return np.interp(points, grid, values.real) + 1j * np.interp(points, grid, values.imag)
+
+
+def sliding_mean(time, values, width):
+    """Mean of values over width centred on each time of a uniform grid, where the record allows."""
+    step = time[1] - time[0]
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * step)])
+    inside = (time - width / 2 >= time[0]) & (time + width / 2 <= time[-1])
+    upper = complex_interp(time[inside] + width / 2, time, integral)
+    lower = complex_interp(time[inside] - width / 2, time, integral)
+    return time[inside], (upper - lower) / width
+
+
+def cycle_phasors(time, values, frequency):
+    """Mean, fundamental amplitude and phase (degrees, of a cosine) at the middle of each RF cycle.
+
+    The record is demodulated at the frequency and averaged twice over one period, a triangular
+    window two periods wide. Its double zeros at every harmonic null a drifting mean and ramping
+    harmonics, and its symmetry reads a ramping amplitude at the window's middle. A single
+    one-period average misreads a ramping amplitude by a share of its change over the period that
+    depends on the phase, and a fit with a line term lets the harmonics into the fundamental.
+    """
+    period = 1 / frequency
+    grid, samples = measure.window(time, values, time[0], time[-1])
+    first, last = math.ceil(grid[0] / period + 1), math.floor(grid[-1] / period - 1)
+    if last - first < 2:
+        raise BenchError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s holds fewer than two cycles away from its ends")
+    demodulated = samples * np.exp(-2j * math.pi * frequency * grid)
+    centres = period * (np.arange(first, last) + 0.5)
+    found = {}
+    for name, signal in (("mean", samples.astype(complex)), ("phasor", demodulated)):
+        once_time, once = sliding_mean(grid, signal, period)
+        twice_time, twice = sliding_mean(once_time, once, period)
+        found[name] = complex_interp(centres, twice_time, twice)
+    phasor = 2 * found["phasor"]
+
+    # cycles are counted from time zero, so the phases share it
+    return {"time": centres, "mean": found["mean"].real, "amplitude": np.abs(phasor),
+            "phase_deg": np.degrees(np.angle(phasor))}
+
+
+def chain_transfer(time, emf, gate, frequency, floor=0.02, hold_cycles=10):
+    """The chain's transfer from its ramp: gate amplitude and phase against the input amplitude.
+
+    The record starts with a hold at the mean drive, ramps down to near zero and up again. Its
+    first and last hold_cycles of the hold must agree (settled); the table is the rising ramp
+    above floor times its top input.
+    """
+    source = cycle_phasors(time, emf, frequency)
+    switch = cycle_phasors(time, gate, frequency)
+    inputs = source["amplitude"]
+    held = np.nonzero(np.abs(inputs - inputs[0]) > 1e-3 * inputs[0])[0]
+    hold = held[0] if len(held) else len(inputs)
+    if hold < 2 * hold_cycles:
+        raise BenchError(f"the drive holds for {hold} cycles before the ramp, fewer than {2 * hold_cycles}")
+    early, late = slice(0, hold_cycles), slice(hold - hold_cycles, hold)
+    drift = {
+        "amplitude": float(np.mean(switch["amplitude"][late]) / np.mean(switch["amplitude"][early]) - 1),
+        "phase_deg": float(np.mean(switch["phase_deg"][late]) - np.mean(switch["phase_deg"][early])),
+        "mean_v": float(np.mean(switch["mean"][late]) - np.mean(switch["mean"][early])),
+    }
+    if abs(drift["amplitude"]) > 5e-3 or abs(drift["phase_deg"]) > 0.5 or abs(drift["mean_v"]) > 3e-3:
+        raise BenchError(f"the gate has not settled at the mean drive: over the hold its amplitude moves "
+                         f"{100 * drift['amplitude']:.2f} %, its phase {drift['phase_deg']:.2f} degrees and its "
+                         f"mean {1e3 * drift['mean_v']:.1f} mV")
+    bottom = int(np.argmin(inputs))
+    rising = np.arange(bottom, len(inputs))
+    rising = rising[inputs[rising] >= floor * inputs[-1]]
+    if len(rising) < 8 or not np.all(np.diff(inputs[rising]) > 0) or inputs[-1] <= inputs[0]:
+        raise BenchError("the drive does not ramp up steadily from near zero past its hold level")
+    phase = np.degrees(np.unwrap(np.radians(switch["phase_deg"][rising] - source["phase_deg"][rising])))
+    return {"input_v": inputs[rising], "gate_v": switch["amplitude"][rising], "phase_deg": phase, "drift": drift}
+
+
 def toml_list(values):
     return "[" + ", ".join(f"{v:.9g}" for v in values) + "]"
 
@@ -297,9 +372,16 @@ def run_model(params_path, folder):
         if not re.match(r"^\w+ = ", line):
             print(line)
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE)}
-    for name in ("model_eff_pct", "model_pout_dbm", "flat_db", "imd3_dbc"):
+    for name in ("model_eff_pct", "model_pout_dbm", "flat_db", "lin_pout_dbm"):
         if name not in figures:
             raise BenchError(f"the model printed no {name}")
+
+    # IMD3 is left out, and model_imd3 not measured, only where the model says why
+    unreached = re.search(r"^linear mode not measured: (.+)$", result.stdout, re.MULTILINE)
+    if "imd3_dbc" not in figures:
+        if not unreached:
+            raise BenchError("the model printed no imd3_dbc")
+        print(f"model bench: no imd3_dbc, {unreached.group(1)}", file=sys.stderr)
     return figures
 
 
@@ -330,12 +412,10 @@ def main():
     if abs(bias["bias_v"] - bias["bias_early_v"]) > 2e-3:
         raise BenchError(f"the linear-mode bias moves {bias['bias_v'] - bias['bias_early_v']:.4f} V in its last microsecond")
 
-    # switch sweeps, drain charge and the linear chain's gain
+    # switch sweeps and drain charge
     stage = switch_stage(os.path.join(ROOT, "ip/lirem_switch.sp"))
     given = [("bias_v", bias["bias_v"]), ("unit_w", stage["unit_w_um"]), ("unit_l", stage["unit_l_um"])]
-    printed = run_ngspice(prepare("benches/model_switch.sp", folder, header, netlist, given), folder, 3)
-    if "chain_gain_vv" not in printed:
-        raise BenchError("model_switch.sp printed no chain gain")
+    run_ngspice(prepare("benches/model_switch.sp", folder, header, netlist, given), folder, 3)
     # wrdata's first column is the sweep or time, which read_columns calls time
     swept = {name: measure.read_columns(os.path.join(folder, f"model_{name}.txt"), columns)
              for name, columns in (("on", ["id"]), ("transfer", ["id"]), ("charge", ["v", "i"]), ("output", ["id"]),
@@ -360,6 +440,14 @@ def main():
     unit = swing_capacitance(gate["time"], gate["unit_v"], gate["unit_i"], 0.0, float(gate["unit_v"][-1]))
     powers = supply_powers(steady, COMPARE_HZ)
 
+    # linear chain's transfer from its ramp at the two-tone's envelope slope
+    run_ngspice(prepare("benches/model_chain.sp", folder, header, netlist, [("bias_v", bias["bias_v"]), ("fc", COMPARE_HZ)]), folder, 3)
+    ramp = measure.read_columns(os.path.join(folder, "model_chain.txt"), ["emf", "gate"])
+    chain = chain_transfer(ramp["time"], ramp["emf"], ramp["gate"], COMPARE_HZ)
+    drift = chain["drift"]
+    print(f"model bench: chain settled within {100 * drift['amplitude']:+.2f} % and {drift['phase_deg']:+.2f} degrees "
+          f"of gate amplitude and phase, {1e3 * drift['mean_v']:+.1f} mV of gate mean", flush=True)
+
     params_path = os.path.join(folder, "model_params.toml")
     write_params(params_path, corner, {
         "supply": {"vpa_v": vpa, "rsupply_ohm": element_value(os.path.join(ROOT, "benches/sw.sp"), "rvpa"),
@@ -375,15 +463,16 @@ def main():
                     "rload_ohm": element_value(os.path.join(ROOT, "benches/sw.sp"), "rload")},
         "band": {"fmin_hz": 0.8e9, "fmax_hz": 1.0e9, "points": 11, "compare_hz": COMPARE_HZ},
         "transistor": {"pout_dbm": transistor["pout_dbm"], "eff_pct": transistor["eff_pct"], "pae_pct": transistor["pae_pct"]},
-        "linear": {"frequency_hz": COMPARE_HZ, "bias_v": bias["bias_v"], "chain_gain_db": 20 * math.log10(printed["chain_gain_vv"]),
-                   "fit_span_v": 0.5, "target_dbm": 10.0, "gds_s": gds, "gate_v": gate_pa, "drain_a": drain_pa},
+        "linear": {"frequency_hz": COMPARE_HZ, "bias_v": bias["bias_v"], "fit_span_v": 0.5, "target_dbm": 10.0, "gds_s": gds,
+                   "gate_v": gate_pa, "drain_a": drain_pa},
+        "chain": {"frequency_hz": COMPARE_HZ, "source_ohm": element_value(os.path.join(ROOT, "benches/model_chain.sp"), "rsource"),
+                  "input_v": chain["input_v"], "gate_v": chain["gate_v"], "phase_deg": chain["phase_deg"]},
     })
     model = run_model(params_path, folder)
 
     figures = {
         "eff_error_pts": efficiency_error(model["model_eff_pct"], transistor["eff_pct"]),
         "flat_db": model["flat_db"],
-        "imd3_dbc": model["imd3_dbc"],
         "model_pout_dbm": model["model_pout_dbm"],
         "model_eff_pct": model["model_eff_pct"],
         "sw_pout_dbm": transistor["pout_dbm"],
@@ -399,7 +488,11 @@ def main():
         "cgate_ff_per_um": 1e15 * cgate / stage["width_um"],
         "mim_unit_pf": 1e12 * unit,
         "pdrv_mw": 1e3 * powers["pvdrv_w"],
+        "lin_pout_dbm": model["lin_pout_dbm"],
+        "chain_gate_top_v": float(chain["gate_v"][-1]),
     }
+    if "imd3_dbc" in model:
+        figures["imd3_dbc"] = model["imd3_dbc"]
     measure.print_figures(figures)
     return 0
 
