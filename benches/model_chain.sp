@@ -7,7 +7,7 @@
 .include benches/strap.sp
 .param bias_v=0.85
 .param fc=900e6
-.param peak=0.25
+.param peak=0.8
 
 * two-tone envelope of the given peak (V of EMF) for tones 5 MHz apart: mean 2 / pi of the peak,
 * from zero to the peak in 100 ns

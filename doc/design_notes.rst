@@ -741,6 +741,44 @@ Output limited near the -20 dBm level
    drive chain already compresses at -20 dBm (see Linear chain compresses before the output stage),
    so the output barely rises with the input. Not mended in this change.
 
+Linear drive limited by the driver's last stage
+   A per-stage probe of the landed chain in linear mode (AC at 900 MHz and a transient at -20 to
+   -9 dBm, tt, extracted driver) put the limit in two places. The predriver's two stages had a
+   small-signal gain of 4.6 and 5.9 and PRE swung 0.15 to 1.43 V already at -20 dBm. The driver's
+   last stage had a gain of only 0.25 from MID to DRV, because its LVT core of 240 and 80 um, a
+   class-A inverter of about 6 mA, drives the switch gate, whose Miller-multiplied load is about
+   13 ohm at 900 MHz. The output stage alone, driven from a stiff source through Cc, compresses
+   by 1 dB near 15 dBm at tt and 13.5 dBm at slow_hot (1.2 V) and needs about 0.36 V of DRV
+   amplitude for 12 dBm (scratch deck, switch stage extracted). Three attempts on ``lin_op1db``
+   followed, each with ``signoff sim signoff/lirem.toml lin`` at the corners given (switch stage,
+   driver and mirror extracted):
+
+   1. The predriver's gain cut by MODE alone: a transmission-gated 175 ohm res_high_po across each
+      stage in linear mode, gains 1.8 and 3.8. op1db -0.51 dBm at tt and -5.34 dBm at slow_hot,
+      lin gain 16.9 and 13.5 dB. The last driver stage now compresses from the lowest levels, and
+      the output reaches only 5.2 dBm at +10 dBm in.
+   2. Kept. Also the last stage's linear core four times larger (LVT pfet 960 um, nfet 320 um),
+      its input through a transmission gate that opens in switched mode, with the core's gate
+      parked. op1db 5.62, -1.53, -1.39 and 13.59 dBm at tt, slow_hot, slow_cold and fast_cold,
+      lin gain 21.5, 16.0, 15.0 and 23.6 dB, and the output reaches 11.4 dBm at tt but only
+      2.9 dBm at slow_hot, where the self-biased core draws 24 mA against 45 mA at tt. VDRV in
+      linear mode rises from 28 to 46 mA at tt.
+   3. A core six times the landed one (enable 1.5 times the core): 5.80, -1.14, -0.44 and
+      13.00 dBm, from a scratch worktree. Not kept, because the gain is small against the 50%
+      more current and drain capacitance on DRV.
+
+   The row stays in ``signoff/pending``. A class-A core large enough for the 38 mA of peak gate
+   current that 12 dBm needs at slow_hot would draw well over 100 mA at tt; the way on is a
+   class-AB linear mode for the last stage's large switched-mode devices, with their gates
+   AC-coupled and biased near threshold.
+
+Core's gate parked low in switched mode
+   The first cut of the larger core parked its gate at VSS in switched mode. ``sw`` at slow_hot,
+   915 MHz, then gave 16.17 dBm and 29.25% PAE against 16.34 dBm and 30.46% before, because the
+   core's pfet was on and DRV charged the 1920 um enable's drains through it every cycle. Parked
+   at VDRV, with the pfet off, the same run gives 16.29 dBm and 29.66% (``signoff sim
+   signoff/lirem.toml sw --corner slow_hot --at fc=915e6``).
+
 Crossing corners
 ----------------
 

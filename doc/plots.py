@@ -18,7 +18,8 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from measure import STEADY_COLUMNS, MeasureError, read_columns  # noqa: E402
+from measure import (RAMP_COLUMNS, STEADY_COLUMNS, MeasureError, compression_point, cycle_levels,  # noqa: E402
+                     frequency_of, read_columns)
 from model import linear, macro, params  # noqa: E402
 from model.classe import ModelError  # noqa: E402
 
@@ -156,6 +157,35 @@ def linear_mode(model_params, output, sources):
     save(figure, output, sources)
 
 
+def compression(lin_folders, output, sources):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0))
+    for index, (corner, folder) in enumerate(lin_folders.items()):
+        # Read the ramp and the reference gain of the -20 dBm window
+        ramp = read_columns(os.path.join(folder, "lin_ramp.txt"), RAMP_COLUMNS)
+        frequency = frequency_of(read_columns(os.path.join(folder, "lin_steady.txt"), ["fc", "rfout"]))
+        figures = read_figures(os.path.join(folder, "post.log"), ["gain_db", "op1db_dbm", "ip1db_dbm"])
+        inputs, outputs = cycle_levels(ramp, frequency, 50.0, 50.0)
+        color = f"C{index}"
+        top.plot(inputs, outputs, color=color, label=corner)
+        bottom.plot(inputs, outputs - inputs, color=color)
+        top.plot(figures["ip1db_dbm"], figures["op1db_dbm"], "o", color=color)
+
+        # Check the marked point against the curve it sits on
+        level, _ = compression_point(inputs, outputs, figures["gain_db"])
+        if abs(level - figures["ip1db_dbm"]) > 0.05:
+            raise PlotError(f"{folder}: ip1db {figures['ip1db_dbm']:.3f} dBm, the curve gives {level:.3f} dBm")
+    top.axhline(12, color="gray", linestyle="--", linewidth=0.8, label="lin_op1db, at least 12 dBm")
+    top.set_ylabel("Pout (dBm)")
+    bottom.set_ylabel("Gain (dB)")
+    bottom.set_xlabel("Available input (dBm)")
+    top.legend(loc="lower right", fontsize=7)
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    top.set_title("Linear mode at 900 MHz, lin bench ramp: transistors (dots at 1 dB compression)",
+                  fontsize=9)
+    save(figure, output, sources)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from a sign-off run.")
     parser.add_argument("--spec", default="build/signoff/lirem/spec", help="spec folder of the run")
@@ -163,6 +193,7 @@ def main():
     args = parser.parse_args()
     sw = {f: os.path.join(args.spec, "sw", f"tt_fc_{f:.1f}") for f in (868e6, 915e6)}
     model = os.path.join(args.spec, "model", "tt")
+    lin = {corner: os.path.join(args.spec, "lin", corner) for corner in ("tt", "slow_hot", "slow_cold", "fast_cold")}
     os.makedirs(args.output, exist_ok=True)
 
     try:
@@ -176,12 +207,13 @@ def main():
             points.append((frequency, read_figures(os.path.join(folder, "post.log"), ["pout_dbm", "eff_pct"])))
         points.sort(key=lambda point: point[0])
 
-        # Draw the three curves
+        # Draw the four curves
         waveforms(os.path.join(sw[915e6], "sw_steady.txt"), model_params, bench["vth_v"], kind,
                   os.path.join(args.output, "lirem_waveforms.png"), f"{sw[915e6]} and {model}")
         band(model_params, points, kind, os.path.join(args.output, "lirem_band.png"),
              f"{model} and {', '.join(sw.values())}")
         linear_mode(model_params, os.path.join(args.output, "lirem_linear.png"), model)
+        compression(lin, os.path.join(args.output, "lirem_compression.png"), ", ".join(lin.values()))
     except (PlotError, MeasureError, ModelError, params.ParamError) as error:
         sys.exit(f"plots: {error}")
 
