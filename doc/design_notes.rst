@@ -626,8 +626,8 @@ Chain transfer for the model
    ``benches/model_chain.sp`` drives the predriver, the driver and the switch stage in linear mode
    at 900 MHz from 50 ohm, with the drain through the strap and the network to 50 ohm and VG held
    at the measured bias through 1 kohm. It holds the mean drive (2 / pi of the peak) of a two-tone
-   whose envelope peaks at 0.25 V of EMF, then ramps the drive down to zero and up to 0.31 V at
-   2.5 V/us, which is the slope of that envelope from zero to its peak in 100 ns. The bench reads
+   whose envelope peaks at 0.8 V of EMF, then ramps the drive down to zero and up to 1.0 V at
+   8 V/us, which is the slope of that envelope from zero to its peak in 100 ns. The bench reads
    the switch gate's fundamental, amplitude and phase, in each RF cycle of the rising ramp, and
    fails the run unless the gate is settled over the hold. The model applies this transfer to the
    two-tone's envelope, quasi-static, before the output stage's polynomial. A target beyond the
@@ -651,8 +651,9 @@ Chain transfer for the model
    through a triangular window two periods wide, whose double zeros null the harmonics and a
    drifting mean and whose symmetry reads a ramping amplitude at its middle.
 
-   ``signoff sim signoff/lirem.toml model --corner tt`` (switch stage, driver and mirror
-   extracted) gives a gate fundamental that saturates at 0.156 V for 0.31 V of EMF, its phase
+   On the chain of commit 154cc61, whose predriver limited, and with the envelope's peak at
+   0.25 V of EMF, ``signoff sim signoff/lirem.toml model --corner tt`` (switch stage, driver and
+   mirror extracted) gave a gate fundamental that saturates at 0.156 V for 0.31 V of EMF, its phase
    162 to 169 degrees from the input's. Two tones of 0.182 V each at the gate, which 10 dBm
    needs, are out of reach. The model reaches at most 3.72 dBm of total output, with -12.3 dBm a
    tone at the top of the transfer, and prints no ``imd3_dbc``. Below that it
@@ -661,6 +662,12 @@ Chain transfer for the model
    ``model_switch.sp`` no longer solves the chain for its AC gain. At slow_cold and fast_cold
    (same command) the hold settles within 0.14% and 0.4 mV, and the model's output saturates at
    -1.27 and 9.83 dBm.
+
+   With the predriver's gain cut and the larger last stage (Linear drive limited by the driver's
+   last stage), the gate reaches 0.31 V, and the envelope's peak was raised to 0.8 V of EMF so
+   that the measured range covers the drive that 10 dBm needs; the ramp's length does not
+   change. The same command then gives ``imd3_dbc`` = -12.9 dBc at 10 dBm of total output, so the
+   stretch row ``model_imd3`` (-25 dBc) is missed.
 
 Two-tone run on transistors
    ``make twotone`` runs ``tune/twotone.py`` outside CI. It simulates the whole macro as the

@@ -8,8 +8,7 @@ The landed macro was then reviewed from its netlists and from the ``sw`` and ``s
 868 MHz and slow_cold 915 MHz, and the segment peaks of ``seq`` at fast_cold), which gave D1 to D8.
 The drawn core with the model was reviewed the same way (the ``sw`` waveforms at slow_hot, tt and
 fast_cold, a ``lin`` run at a raised input level, and single runs with one change each), which gave
-D9 to D14, and a reading of the revised plan gave E1 to E5. D14, E3 and E5 concern the linear
-mode and are not closed here. Each finding below is kept with the failing case, its severity, the fix taken and the run
+D9 to D14, and a reading of the revised plan gave E1 to E5. Each finding below is kept with the failing case, its severity, the fix taken and the run
 that covers it. No limit was eased for any of them.
 
 .. list-table::
@@ -222,6 +221,20 @@ that covers it. No limit was eased for any of them.
      - low
      - A sentence or two of reason beside each device; the attempts are in the design notes.
      - Reading of ``ip/lirem_switch.sp``, ``ip/lirem_drv.sp`` and ``ip/lirem_predrv.sp``.
+   * - D14
+     - The linear mode was a limiter: the predriver's fixed feedback hard-limited from about
+       -25 dBm, so the output saturated at 6.3 dBm at tt, while the model's IMD3 of -28.5 dBc at
+       10 dBm used the chain's small-signal gain and the output stage alone.
+     - high
+     - The predriver's gain is cut by MODE (a transmission-gated 175 ohm across each stage) and
+       the driver's last stage has a four times larger linear core, so the output reaches
+       11.4 dBm at tt. ``lin`` prints the output at 1 dB compression from a ramp, and the model
+       takes the chain's transfer from ``benches/model_chain.sp``. ``lin_op1db`` (12 dBm) is
+       still missed at every corner after three attempts and stands in ``signoff/pending``: the
+       class-A core cannot drive the switch gate's 13 ohm load at slow_hot.
+     - ``lin_op1db`` and ``model_imd3`` in the clean-clone CI run, ``make twotone``
+       (``tune/twotone.md``) and the design notes, Linear drive limited by the driver's last
+       stage.
    * - E1
      - Burst edges add 0.9 to 1.3 V to the steady drain peak, and the model is steady-state, so a
        point nearer zero-voltage switching could put ``seq`` near 6 V.
@@ -237,6 +250,16 @@ that covers it. No limit was eased for any of them.
      - medium
      - ``ron`` takes the branch at 868 and 915 MHz and divides the lower by R_on.
      - ``ron_ratio`` at every corner (14.69 at slow_hot).
+   * - E3
+     - The added ``lin`` levels, the chain's transfer in the model bench (twice, with the planted
+       shunt fault) and a two-tone run would take CI to 45 to 50 minutes.
+     - medium
+     - The compression point comes from one ramp appended to ``lin``, the chain's transfer from a
+       20 s deck of the chain alone, and the two-tone is ``make twotone``, outside CI. ``sw``,
+       ``seq``, ``ron`` and ``lin`` run at 10 ps steps instead of 5 ps, which moves no figure by
+       more than 0.006 dB, 0.02 points of PAE, 6 mV of peak or 0.03 of the R_on ratio, and cuts
+       each run by 35 to 47%.
+     - The clean-clone CI time and the minutes of each bench in the README's CPU table.
    * - E4
      - The model's width sweep kept the 7000 um drive, so a wider switch looked better than it
        is.
@@ -245,3 +268,12 @@ that covers it. No limit was eased for any of them.
        driver power with the gate charge. At 9100 um the model gives -0.14 dB and -1.26 points
        against -0.19 dB and -1.40 points on transistors (slow_hot, 915 MHz).
      - The width check that ``python3 -m model sweep`` prints, and ``tests/test_sweep.py``.
+   * - E5
+     - Settled single-tone steps miss the bias network's memory, which lags a 5 MHz envelope.
+     - medium
+     - ``benches/model_chain.sp`` holds the two-tone's mean drive, then ramps the drive down to
+       zero and up past its peak at the envelope's slope, and the model applies the transfer
+       read on the rising ramp. The gate's mean was found to settle with about 120 ns, set by
+       the mirror's VG source and its 20 pF bypass in series with R_g, not the 22 ns of R_g
+       (Cc + C_gate), so the deck carries that bypass.
+     - ``model_imd3`` against ``make twotone`` at tt (design notes, Two-tone run on transistors).
