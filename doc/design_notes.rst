@@ -23,7 +23,15 @@ Pout at slow_hot with an ideal drive
 Simulation time of the switched-mode bench
    A 2 ps time step made one ``sw`` run take 7 minutes. A 5 ps step gave the same Pout within
    0.01 dB and the same drain peak within 3 mV in 2 minutes 53 seconds (tt, 868 MHz), so every
-   transient deck uses 5 ps.
+   transient deck used 5 ps. ``sw``, ``seq``, ``ron`` and ``lin`` now run at 10 ps: against 5 ps,
+   ``sw`` moves by 0.006 dB, 0.02 points of PAE and 3 mV of peak at slow_hot, 915 MHz, in 111
+   instead of 180 s; every segment peak of ``seq`` at tt stays within 6 mV, in 419 instead of
+   792 s; ``ron`` moves by 0.022 in ratio and 1.3 mV in gate level at slow_hot, in 35% less time
+   (``signoff sim`` on scratch copies of each deck, run side by side). At 20 ps ``sw`` moved PAE
+   by 0.19 points. The ``sw`` deck's windows are counted in steps of its own ``dt``, because the
+   first 10 ps copy, with the step still written as 5 ps in the index, read its idle currents
+   from the RF ramp. ``enrise`` stays at 10 ps; 20 ps saved only 8% there, because the steps at
+   the predriver's edges are set by the truncation error, not the step limit.
 
 Extracted fingers as separate devices
    Magic extracts each of the switch's 280 fingers, and each finger of the mirror, as a device of
@@ -65,6 +73,13 @@ CI time with the EN-rise bench
    A second run, of commit ec73b55 and alone on the machine, took 33 minutes 13 seconds with every
    run 10 to 20% slower, so the 30 minutes are not met. ``enrise``, the long pole, still starts
    about 15 minutes into the spec group.
+
+   ``sw``, ``seq``, ``ron`` and the new ``lin`` then moved to 10 ps steps, which on the low-Q
+   network moved PAE by 0.02 points at most (Simulation time of the switched-mode bench). The
+   clean-clone run of commit 0767ce7, alone on the machine and with the larger linear core and the
+   compression ramp, took 29 minutes 23 seconds (spec group 1510 s, faults 164 s). ``enrise``
+   still starts last, 10.5 minutes into the spec group, and its slow_hot run (13.9 minutes) ends
+   it, so the margin is 37 seconds.
 
 Drain overstress after an abrupt RF stop
    ``signoff sim signoff/lirem.toml seq --corner tt`` gave a drain peak of 6.40 V (limit 5.5 V).
@@ -677,19 +692,37 @@ Two-tone run on transistors
    four runs and writes ``tune/twotone.md``. The output power of the window's second beat is
    within 0.013 dB of the first in every run, so the runs have settled.
 
-   With today's chain the macro does not reach 10 dBm (``make twotone``, tt, switch stage, driver
-   and mirror extracted). With -20, -14.2 and -6.2 dBm a tone it gives 4.24, 4.86 and 5.16 dBm of
-   total output and IMD3 of -11.2, -9.7 and -9.1 dBc, the two products within 0.2 dB of each
-   other. The search stopped after the third run, which added 0.29 dB of output for 8 dB more
-   input. Each run took 155 to 175 s, 8.4 minutes in all.
+   On the chain of commit 154cc61, whose predriver limited, the macro did not reach 10 dBm
+   (``make twotone``, tt, switch stage, driver and mirror extracted): -20, -14.2 and -6.2 dBm a
+   tone gave 4.24, 4.86 and 5.16 dBm of total output and IMD3 of -11.2, -9.7 and -9.1 dBc.
 
-   At -20 and -14.2 dBm a tone the model gives 2.79 and 3.58 dBm and -14.0 and -11.3 dBc (model,
-   parameter file of the bench run above), so it reads 1.3 to 1.5 dB low in output and 2 to 3 dB
-   better in IMD3. Much of the output gap lies in the output stage. In a single-tone probe of the
-   chain deck at -18 dBm (tt), a gate fundamental of 0.137 V gave 5.56 dBm at the load, where the
-   model's polynomial and load factor give 3.69 dBm for the same gate swing. The model also leaves
-   out the gate's mean, which moves from 71 mV above the bias at the bottom of the ramp to 15 mV
-   below it at the top. Neither cause has been pursued.
+   With the predriver's gain cut and the larger last stage, ``make twotone`` (commit fdddd28,
+   same netlists) gives:
+
+   ==========  ===========  ===========  ===========  ===========
+   Run         Input a      Output       IMD3,        IMD3,
+               tone (dBm)   (dBm)        transistors  model (dBc)
+                                         (dBc)
+   ==========  ===========  ===========  ===========  ===========
+   1           -20.00       3.85         -25.7        -54.8
+   2           -13.85       8.21         -19.7        -19.2
+   3           -11.31       9.32         -16.3        -15.2
+   4           -9.77        9.79         -14.5        -13.6
+   ==========  ===========  ===========  ===========  ===========
+
+   The model's column is the model at the same total output (``linear.gain_curve`` on the
+   parameter file of ``signoff sim signoff/lirem.toml model --corner tt``), which at 10 dBm gives
+   -12.9 dBc. The four runs took 14 minutes and stopped 0.21 dB short of 10 dBm, so the
+   transistor figure at 10 dBm is about -14 dBc by extrapolation. From 8 dBm up the two agree
+   within 1.1 dB. At 3.85 dBm they differ by 29 dB: the model puts a null of its products near
+   4 dBm, where the chain's third-order term and the output stage's cancel (``make plots``,
+   ``doc/img/lirem_linear.png``), while the transistors' products fall only 1.4 dB for each dB of
+   output and show no null. The driver's last stage compresses gradually from the lowest levels (the ``lin``
+   ramp's gain falls from -20 dBm on), and the gate's mean follows the 5 MHz envelope with its
+   120 ns time constant, which a quasi-static transfer cannot hold. Which of the two sets the
+   low-level products has not been separated. The model also needs 4 dB more input than the
+   transistors for the same output, from its output stage (above) and from reading the transfer
+   on the rising ramp only.
 
 Output power flatness
    On the landed network the model put the output power at 17.6 dBm near 880 MHz and 15.6 dBm at
@@ -769,7 +802,10 @@ Linear drive limited by the driver's last stage
       parked. op1db 5.62, -1.53, -1.39 and 13.59 dBm at tt, slow_hot, slow_cold and fast_cold,
       lin gain 21.5, 16.0, 15.0 and 23.6 dB, and the output reaches 11.4 dBm at tt but only
       2.9 dBm at slow_hot, where the self-biased core draws 24 mA against 45 mA at tt. VDRV in
-      linear mode rises from 28 to 46 mA at tt.
+      linear mode rises from 28 to 46 mA at tt. In switched mode the clean-clone CI run of commit
+      0767ce7 gives ``ron_ratio`` 14.37 at slow_hot (14.69 before) and ``seq`` 5.30 V at fast_cold
+      (before: 5.16 V worst, at slow_cold), its peak now in the segment where MODE goes to linear and back with RF
+      present.
    3. A core six times the landed one (enable 1.5 times the core): 5.80, -1.14, -0.44 and
       13.00 dBm, from a scratch worktree. Not kept, because the gain is small against the 50%
       more current and drain capacitance on DRV.

@@ -214,7 +214,10 @@ that covers it. No limit was eased for any of them.
      - ``sw`` runs 600 instead of 800 ns, which the lower loaded Q allows (0.01 dB or less), and
        its 16 runs and the model bench's copy shrink by a quarter. Not met: the clean-clone
        CI run of commit 552e55c took 31 min 21 s while other runs shared its cores for about
-       15 minutes, and a second one of commit ec73b55, alone on the machine, 33 min 13 s. Open.
+       15 minutes, and a second one of commit ec73b55, alone on the machine, 33 min 13 s. ``sw``,
+       ``seq``, ``ron`` and ``lin`` now run at 10 ps steps (E3), and the clean-clone run of
+       commit 0767ce7 took 29 min 23 s, 37 s inside the aim, with ``enrise`` still the long
+       pole.
      - The clean-clone CI time in the README's CPU table.
    * - D13
      - Device comments carried histories of attempts four to eight lines long.
