@@ -264,6 +264,13 @@ schematics, at every corner the row names. Model rows come from the model bench 
      - 23.6
      - dB
      - transistors
+   * - Linear-mode output at 1 dB compression
+     - 900 MHz, ramp of the lin bench
+     - -1.5
+     - 5.6
+     - 13.6
+     - dBm
+     - transistors
    * - Linear-mode quiescent current, sigma over mean
      - 200 mismatch samples, slow corners
      - 0.025

@@ -32,6 +32,7 @@ CHARACTERISTICS = [
     ("Peak drain voltage, burst 50 ns after EN", "VPA = 1.4 V", "enrise_vds_peak", "V", 2, TRANSISTOR),
     ("Load over switch on-resistance", "switched-mode gate level", "ron_ratio", "", 1, TRANSISTOR),
     ("Linear-mode power gain", "900 MHz, -20 dBm available", "lin_gain", "dB", 1, TRANSISTOR),
+    ("Linear-mode output at 1 dB compression", "900 MHz, ramp of the lin bench", "lin_op1db", "dBm", 1, TRANSISTOR),
     ("Linear-mode quiescent current, sigma over mean", "200 mismatch samples, slow corners", "lin_iq_match", "", 3, TRANSISTOR),
     ("Off-state current", "EN low, either MODE", "off_current", "uA", 3, TRANSISTOR),
     ("Reference settling to 1 %", "after a 10 us VBIAS ramp", "ref_settle", "us", 2, TRANSISTOR),
