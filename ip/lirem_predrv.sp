@@ -34,20 +34,27 @@ xoutoff OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 
 .ends lirem_predrv_stage1
 
+.subckt lirem_predrv_gain_cut VDRV VSS LIN LINB OUT GATE
+
+* about 175 ohm, joined only in linear mode
+xrlin OUT TAPLIN VSS sky130_fd_pr__res_high_po w=5.73 l=2
+xlinn TAPLIN LIN GATE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
++ ad=2.9 pd=21.16 as=4.35 ps=31.74
+xlinp TAPLIN LINB GATE VDRV sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
++ ad=5.8 pd=42.32 as=7.25 ps=52.9
+
+.ends lirem_predrv_gain_cut
+
 .subckt lirem_predrv_feedback1 VDRV VSS LIN LINB OUT GATE
 
 * bias at the trip point, about 2.9 kohm
 * Short enough that the input relaxes within a few ns after an RF stop.
 xrf OUT GATE VSS sky130_fd_pr__res_high_po w=0.69 l=5
 
-* cut the gain in linear mode, about 175 ohm
-* The stage's gain falls from about 4.6 to 1.8, so that no stage clips before the switch stage
-* compresses.
-xrlin OUT TAPLIN VSS sky130_fd_pr__res_high_po w=5.73 l=2
-xlinn TAPLIN LIN GATE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
-+ ad=2.9 pd=21.16 as=4.35 ps=31.74
-xlinp TAPLIN LINB GATE VDRV sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
-+ ad=5.8 pd=42.32 as=7.25 ps=52.9
+* cut the gain in linear mode
+* The first stage's gain falls from about 4.6 to 1.8, so that no stage clips before the switch
+* stage compresses.
+xcut VDRV VSS LIN LINB OUT GATE lirem_predrv_gain_cut
 
 .ends lirem_predrv_feedback1
 
@@ -87,12 +94,8 @@ xswn TAP ENDLY GATE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
 xswp TAP ENDLYB GATE VDRV sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
 + ad=5.8 pd=42.32 as=7.25 ps=52.9
 
-* cut the gain in linear mode, about 175 ohm
-xrlin OUT TAPLIN VSS sky130_fd_pr__res_high_po w=5.73 l=2
-xlinn TAPLIN LIN GATE VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
-+ ad=2.9 pd=21.16 as=4.35 ps=31.74
-xlinp TAPLIN LINB GATE VDRV sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
-+ ad=5.8 pd=42.32 as=7.25 ps=52.9
+* cut the gain in linear mode
+xcut VDRV VSS LIN LINB OUT GATE lirem_predrv_gain_cut
 
 .ends lirem_predrv_feedback2
 
