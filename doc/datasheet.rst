@@ -2,13 +2,15 @@ Lirem power amplifier macro
 ===========================
 
 Lirem is a dual-mode power-amplifier macro for 868 and 915 MHz sub-GHz transceivers on SKY130
-(sky130A). In switched mode a common-source nfet_g5v0d10v5 switch works into a Class-E load with a
-finite DC-feed inductance at q = 1.412, which needs no excess reactance in the series branch and
-puts the peak drain voltage near 3.65 times the supply. A tapered inverter chain drives the switch
-gate rail to rail through a MIM coupling capacitor, for constant-envelope FSK. In linear mode the
-last two driver stages close a resistive feedback loop, the gate sits at a replica-set Class-AB
-bias, and the same load serves OFDM. The macro delivers at least 16 dBm into 50 ohm from a 1.2 to
-1.4 V PA rail at every corner.
+(sky130A). In switched mode a common-source nfet_g5v0d10v5 switch works into a Class-E load with
+a finite DC-feed inductance. The application network is sized for q = 1.412, which needs no
+excess reactance in the series branch and puts an ideal stage's peak drain voltage near 3.65
+times the supply. The drawn stage's drain wiring adds to the shunt capacitance, so its steady
+drain peak is 2.5 to 3.2 times the supply (peak drain voltage, steady RF, in the characteristics
+below). A tapered inverter chain drives the switch gate rail to rail through a MIM coupling
+capacitor, for constant-envelope FSK. In linear mode the last two driver stages close a resistive
+feedback loop, the gate sits at a replica-set Class-AB bias, and the same load serves OFDM. The
+macro delivers at least 16 dBm into 50 ohm from a 1.2 to 1.4 V PA rail at every corner.
 
 Block diagram
 -------------
@@ -345,8 +347,9 @@ Change MODE only while EN is low. A MODE change with EN high and no RF lifts the
 coupled step of DRV and lets the DC-feed current grow.
 
 With EN high and no RF the switch gate rests at VG and the switch draws an idle current (50.8 mA
-from VPA at tt, 915 MHz, ``sw`` bench in the same CI run). With EN low the macro draws leakage only, at most 10 uA in either
-mode (the off-state current above).
+from VPA at tt, 915 MHz, ``sw`` bench in the same CI run). With EN low the macro draws leakage
+only, at most 10 uA in either mode at the four corners (the off-state current above). With fast
+transistors at 85 C it draws more (Known limits).
 
 Typical curves
 --------------
@@ -442,9 +445,10 @@ Known limits
 Between the locked corners, ``make crossings`` (outside CI, on the design of commit 552e55c,
 before the linear-mode changes) finds two weak cases. With slow transistors at 85 C and low
 resistors and capacitors, the output power falls to 15.32 dBm and the PAE to 26.5% at 915 MHz,
-because the low MIM corner weakens the coupled gate drive. With fast
-transistors at 85 C and a 1.62 V driver rail, the macro draws 116 uA with EN low, the leakage of
-the drive's large pfets. Both are listed in ``signoff/pending``.
+because the low MIM corner weakens the coupled gate drive. With fast transistors at 85 C and a
+1.62 V driver rail, the macro draws 116 uA with EN low, the leakage of the drive's large pfets.
+That leakage grows with the driver rail, so it is higher still at 1.98 V. Both are listed in
+``signoff/pending``.
 
 The linear mode compresses early. The driver's last stage is a self-biased class-A core, which
 cannot give the switch gate's load the current that 12 dBm needs, so ``lin_op1db`` (at least

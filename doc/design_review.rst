@@ -1,15 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements, the plan and the kit's
-model cards, without simulation. A second reading of the plan later added the cases C1 to C4.
-The landed macro was then reviewed from its netlists and from the ``sw`` and ``seq`` waveforms
-(drain, switch gate, DRV, PRE, VG and the supply currents over the last three cycles at tt
-868 MHz and slow_cold 915 MHz, and the segment peaks of ``seq`` at fast_cold), which gave D1 to D8.
-The drawn core with the model was reviewed the same way (the ``sw`` waveforms at slow_hot, tt and
-fast_cold, a ``lin`` run at a raised input level, and single runs with one change each), which gave
-D9 to D14, and a reading of the revised plan gave E1 to E5. Each finding below is kept with the failing case, its severity, the fix taken and the run
-that covers it. No limit was eased for any of them.
+The plan was reviewed before design work by reading the requirements, the plan and the kit's model
+cards, without simulation. A second reading of the plan later added the cases C1 to C4. The landed
+macro was then reviewed from its netlists and from the ``sw`` and ``seq`` waveforms (drain, switch
+gate, DRV, PRE, VG and the supply currents over the last three cycles at tt 868 MHz and slow_cold
+915 MHz, and the segment peaks of ``seq`` at fast_cold), which gave D1 to D8. The drawn core with
+the model was reviewed the same way (the ``sw`` waveforms at slow_hot, tt and fast_cold, a ``lin``
+run at a raised input level, and single runs with one change each), which gave D9 to D14, and a
+reading of the revised plan gave E1 to E5. A reading of the README and the datasheet against the
+runs gave G1. Each finding below is kept with the failing case, its severity, the fix taken and the
+run that covers it. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -280,3 +281,10 @@ that covers it. No limit was eased for any of them.
        the mirror's VG source and its 20 pF bypass in series with R_g, not the 22 ns of R_g
        (Cc + C_gate), so the deck carries that bypass.
      - ``model_imd3`` against ``make twotone`` at tt (design notes, Two-tone run on transistors).
+   * - G1
+     - The openings gave 3.65 times VPA as the drawn stage's drain peak. The EN-low 10 uA stood
+       without conditions.
+     - low
+     - The openings give 2.5 to 3.2 times VPA for the drawn stage. Each EN-low figure names its
+       corners.
+     - ``sw_vds_peak``, ``off_current``.

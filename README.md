@@ -2,14 +2,17 @@
 
 Lirem is a dual-mode 868/915 MHz power-amplifier macro on SKY130 (sky130A) for a sub-GHz IoT
 transceiver. A common-source nfet_g5v0d10v5 switch drives a Class-E load with a finite DC-feed
-inductance at q = 1.412, where the series branch needs no excess reactance and the peak drain
-voltage is about 3.65 times the supply. In switched mode a tapered inverter chain drives the
-switch gate rail to rail through a MIM coupling capacitor for constant-envelope FSK. In linear
-mode the predriver's gain is cut, the last two driver stages close a resistive feedback loop,
-the gate sits at a replica-set Class-AB bias, and the same load serves OFDM. The macro runs from a 1.2 to 1.4 V PA
-rail and a 1.62 to 1.98 V driver rail over -40 to 85 C, and delivers at least 16 dBm into
-50 ohm. The [datasheet](doc/datasheet.rst) is the user guide: pins, ratings, the application
-network, the electrical characteristics over the corners, timing rules and the main curves.
+inductance. The application network is sized for q = 1.412, where the series branch needs no
+excess reactance and an ideal stage peaks at about 3.65 times the supply. The drawn stage's drain
+wiring adds to the shunt capacitance, so its steady drain peak is 2.5 to 3.2 times the supply
+(3.54 to 4.47 V at VPA = 1.4 V over the corners, extracted, in the results below). In switched
+mode a tapered inverter chain drives the switch gate rail to rail through a MIM coupling
+capacitor for constant-envelope FSK. In linear mode the predriver's gain is cut, the last two
+driver stages close a resistive feedback loop, the gate sits at a replica-set Class-AB bias, and
+the same load serves OFDM. The macro runs from a 1.2 to 1.4 V PA rail and a 1.62 to 1.98 V driver
+rail over -40 to 85 C, and delivers at least 16 dBm into 50 ohm. The
+[datasheet](doc/datasheet.rst) is the user guide: pins, ratings, the application network, the
+electrical characteristics over the corners, timing rules and the main curves.
 
 ```
  RFIN ─► lirem_predrv ─► lirem_drv ─► Cc ─┬─► lirem_switch ── DRAIN ─► lirem_network ─► 50 ohm
@@ -24,7 +27,7 @@ network, the electrical characteristics over the corners, timing rules and the m
 | Pin | Domain | Function |
 |---|---|---|
 | RFIN | VDRV | RF input, 50 ohm on chip, 0 dBm from 50 ohm in switched mode |
-| EN | VDRV | 1 turns on the reference, bias and driver, and releases DRV after 2.5 to 4.6 us; 0 turns all off, holds DRV low and pulls VG to VSS, leakage only (at most 10 uA) |
+| EN | VDRV | 1 turns on the reference, bias and driver, and releases DRV after 2.5 to 4.6 us; 0 turns all off, holds DRV low and pulls VG to VSS, leakage only (at most 10 uA at the four corners) |
 | MODE | VDRV | 0 switched (Class-E), 1 linear (Class-AB); change it only while EN is low |
 | DRAIN | up to 5.5 V | Switch drain, to the application network |
 | VDRV | 1.62 to 1.98 V | Predriver and driver supply |
@@ -34,12 +37,14 @@ network, the electrical characteristics over the corners, timing rules and the m
 The application network (`ip/lirem_network.sp`) feeds DRAIN from VPA, the 1.2 to 1.4 V PA rail.
 Raise EN before the RF burst starts and drop it after the burst ends. The bias settles within
 about 2.5 us of the EN rise, and the driver holds DRV low for a fixed release delay (2.5 us at
-fast_cold, 3.4 us at tt, 4.6 us at slow_hot, from `enrise` in CI), so RF that arrives earlier drives nothing. For full
-output from the first cycle, start the burst at least 5 us after EN rises. With EN high and no RF
-the switch gate rests at VG and the switch draws an idle current, which the `sw` bench prints.
-With EN low the macro draws leakage only, at most 10 uA in either mode (the `off` bench). Change
-MODE only while EN is low: a MODE change with EN high and no RF lifts the gate bias by the coupled
-step of DRV and lets the DC-feed current grow.
+fast_cold, 3.4 us at tt, 4.6 us at slow_hot, from `enrise` in CI), so RF that arrives earlier
+drives nothing. For full output from the first cycle, start the burst at least 5 us after EN
+rises. With EN high and no RF the switch gate rests at VG and the switch draws an idle current,
+which the `sw` bench prints. With EN low the macro draws leakage only, at most 10 uA in either
+mode at the four corners (the `off` bench). With fast transistors at 85 C it draws more, 116 uA
+at a 1.62 V driver rail and more at a higher one (datasheet, Known limits). Change MODE only
+while EN is low: a MODE change with EN high and no RF lifts the gate bias by the coupled step of
+DRV and lets the DC-feed current grow.
 
 ## Results
 
