@@ -218,7 +218,8 @@ run that covers it. No limit was eased for any of them.
        15 minutes, and a second one of commit ec73b55, alone on the machine, 33 min 13 s. ``sw``,
        ``seq``, ``ron`` and ``lin`` now run at 10 ps steps (E3), and the clean-clone run of
        commit 0767ce7 took 29 min 23 s, 37 s inside the aim, with ``enrise`` still the long
-       pole.
+       pole. On a slower 8-core machine the run of commit 979d468 took 54 min 26 s against the
+       25 minutes that CI must keep to, and stands in ``signoff/pending``.
      - The clean-clone CI time in the README's CPU table.
    * - D13
      - Device comments carried histories of attempts four to eight lines long.

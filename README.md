@@ -130,36 +130,39 @@ README and the datasheet.
 
 ## CPU time
 
-The clean-clone CI run of commit 0767ce7 (`bash .ci/run`, 8 cores, nothing else on the machine)
-took 29 minutes 23 seconds, inside the 30 minutes aimed for by 37 seconds. `make signoff` runs the
-four configurations at once. The macro's spec group took 1510 s and its faults 164 s; the tests,
-the layouts and their extraction took about 1.5 minutes before them. `sw`, `seq`, `ron` and `lin`
-run at 10 ps steps, which moves no figure by more than 0.006 dB, 0.02 points of PAE, 6 mV of
-peak or 0.03 of the R_on ratio against 5 ps (design notes, Simulation time of the switched-mode
-bench), and the compression point rides on the `lin` run as an input ramp.
+The clean-clone CI run of commit 979d468 (`bash .ci/run`, 8 cores of a 2 GHz first-generation
+EPYC, nothing else on the machine) took 54 minutes 26 seconds. That is more than twice the
+25 minutes that CI must keep to, and the gap stands in `signoff/pending`. The run of commit
+0767ce7 on a faster 8-core machine took 29 minutes 23 seconds with the same figures, and every
+bench ran about twice as long on the slower one. `make signoff` runs the four configurations at
+once. The macro's spec group took 2887 s and its faults 263 s, and the tests, the layouts and
+their extraction took about 2 minutes before them. `sw`, `seq`, `ron` and `lin` run at 10 ps
+steps, which moves no figure by more than 0.006 dB, 0.02 points of PAE, 6 mV of peak or 0.03 of
+the R_on ratio against 5 ps (design notes, Simulation time of the switched-mode bench), and the
+compression point rides on the `lin` run as an input ramp.
 
 Signoff starts the runs in the order of the rows that use them, so the four `enrise` runs, whose
-row is the project's own, start last, 10.5 minutes into the spec group, once every run before them
+row is the project's own, start last, 24 minutes into the spec group, once every run before them
 has started. The slowest of them (slow_hot, release at 4.63 us) then sets the end of the spec
-group. It is the margin to watch: every bench grew 10 to 15% slower with the larger linear core of
-the driver's last stage. The times below are wall times of single runs inside that CI run, from
-each run's folder, with up to eight runs side by side. They are not timed tests.
+group. The time-out of each long bench (`minutes` in `signoff/lirem.toml`) is about twice its
+slowest run below. The times below are wall times of single runs inside the run of commit
+979d468, from each run's folder, with up to eight runs side by side. They are not timed tests.
 
 | Bench | Runs in `signoff run` | Simulated time | Wall time of one run in CI |
 |---|---|---|---|
-| sw | 16 | 0.6 us | 1.6 to 2.2 min in the first wave, 1.6 to 2.4 min in the second |
-| seq | 4 | 2.75 us | 6.8 to 8.8 min |
-| enrise | 4 | 0.5 us past the release (3.0 to 5.1 us) | 10.2 min at fast_cold to 13.9 min at slow_hot |
-| lin | 4 | 0.8 us at -20 dBm, then a 0.3 us ramp to +10 dBm | 3.0 to 3.4 min |
-| ron | 4 | 0.4 us and two AC points | 1.2 to 1.7 min |
-| model | 1 (tt), and 1 more under the planted shunt fault | the `sw` deck at 900 MHz, an 8 us bias run, DC sweeps, an 80 ns ramp and the 0.37 us chain deck | 2.6 min |
-| ref | 4, and 4 more under the planted fault | 75 us | 2 s |
-| stab | 4 | two AC sweeps | 1 to 3 s |
-| off | 4 | a short transient in each mode | 1 to 2 s |
-| iq | 400 (200 mismatch samples at two corners) | 0.3 us | about 1 s |
-| drv_edge (`signoff/lirem_drv.toml`) | 4 | 300 ns | 30 to 50 s |
-| mirror_vg (`signoff/lirem_mirror.toml`) | 4 | 60 us | 9 to 15 s |
-| switch_ron (`signoff/lirem_switch.toml`) | 4 | 805 ns | 14 to 20 s |
+| sw | 16 | 0.6 us | 3.9 to 5.8 min in the first wave, 3.8 to 5.5 min in the second |
+| seq | 4 | 2.75 us | 14.2 to 18.3 min |
+| enrise | 4 | 0.5 us past the release (3.0 to 5.1 us) | 18.5 min at fast_cold to 24.0 min at slow_hot |
+| lin | 4 | 0.8 us at -20 dBm, then a 0.3 us ramp to +10 dBm | 5.7 to 7.6 min |
+| ron | 4 | 0.4 us and two AC points | 2.2 to 3.2 min |
+| model | 1 (tt), and 1 more under the planted shunt fault | the `sw` deck at 900 MHz, an 8 us bias run, DC sweeps, an 80 ns ramp and the 0.37 us chain deck | 4.3 min |
+| ref | 4, and 4 more under the planted fault | 75 us | 5 to 6 s |
+| stab | 4 | two AC sweeps | 3 to 18 s |
+| off | 4 | a short transient in each mode | 5 to 6 s |
+| iq | 400 (200 mismatch samples at two corners) | 0.3 us | 1 to 3 s |
+| drv_edge (`signoff/lirem_drv.toml`) | 4 | 300 ns | 60 to 77 s |
+| mirror_vg (`signoff/lirem_mirror.toml`) | 4 | 60 us | 14 to 21 s |
+| switch_ron (`signoff/lirem_switch.toml`) | 4 | 805 ns | 27 to 38 s |
 
 ## Layout of the repository
 
