@@ -84,9 +84,9 @@ CI time with the EN-rise bench
    The clean-clone run of commit 54addc9, on a slower machine (8 cores of a 2 GHz first-generation
    EPYC), failed. Every bench ran about twice as long, every ``seq`` run passed its 15 minute
    time-out and ``enrise`` at slow_hot its 20 minutes, so ``seq_vds_peak`` and
-   ``enrise_vds_peak`` gave no value. The time-outs of ``seq``, ``enrise``, ``sw`` and ``lin``
-   were raised to about twice the slowest run seen there (30, 40, 15 and 15 minutes), and the run
-   of commit 979d468 then passed in 54 minutes 26 seconds with every figure as in the run of
+   ``enrise_vds_peak`` gave no value. The time-outs of ``seq`` and ``enrise`` were doubled (30 and
+   40 minutes), and those of ``sw`` and ``lin`` raised from 10 to 15 minutes, and the run of
+   commit 979d468 then passed in 54 minutes 26 seconds with every figure as in the run of
    commit 0767ce7. ``enrise`` started 24 minutes into the spec group and its slow_hot run took
    24.0 minutes. The 25 minutes that CI must keep to are not met on that machine.
 

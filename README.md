@@ -144,8 +144,8 @@ compression point rides on the `lin` run as an input ramp.
 Signoff starts the runs in the order of the rows that use them, so the four `enrise` runs, whose
 row is the project's own, start last, 24 minutes into the spec group, once every run before them
 has started. The slowest of them (slow_hot, release at 4.63 us) then sets the end of the spec
-group. The time-out of each long bench (`minutes` in `signoff/lirem.toml`) is about twice its
-slowest run below. The times below are wall times of single runs inside the run of commit
+group. The time-out of each long bench (`minutes` in `signoff/lirem.toml`) is 1.6 to 2.6 times
+its slowest run below. The times below are wall times of single runs inside the run of commit
 979d468, from each run's folder, with up to eight runs side by side. They are not timed tests.
 
 | Bench | Runs in `signoff run` | Simulated time | Wall time of one run in CI |
