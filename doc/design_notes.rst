@@ -82,7 +82,7 @@ CI time with the EN-rise bench
    it, so the margin is 37 seconds.
 
    The clean-clone run of commit 54addc9, on a slower machine (8 cores of a 2 GHz first-generation
-   EPYC), failed. Every bench ran about twice as long, every ``seq`` run passed its 15 minute
+   EPYC), failed. Every bench ran about twice as long, every ``seq`` run ran past its 15 minute
    time-out and ``enrise`` at slow_hot its 20 minutes, so ``seq_vds_peak`` and
    ``enrise_vds_peak`` gave no value. The time-outs of ``seq`` and ``enrise`` were doubled (30 and
    40 minutes), and those of ``sw`` and ``lin`` raised from 10 to 15 minutes, and the run of
